@@ -4,10 +4,10 @@
 
 * SIGNAL PATH
 xdivider v1 v2 vref v1d v2d vcd avss divider
-xdda vcd vref fb vrep vo tap_g2 tap_g4 tap_g8 nbias pbias pd_hv pd_hv_b avdd avss dda
+xdda vcd vref fb vrep vo vw tap_g2 tap_g4 tap_g8 nbias pbias pd_hv pd_hv_b avdd avss dda
 xfdta v1d v2d ia_p ia_n ib_p ib_n nbias pbias pd_hv pd_hv_b avdd avss fdta
 xrectifier ia_p ia_n ib_p ib_n vref vc0 vc_hi vc_lo nbias pbias pd_hv pd_hv_b avdd avss rectifier
-xwindow vo vc_hi vc_lo vc0 vrep hi_hv lo_hv nbias pbias pd_hv pd_hv_b avdd avss window
+xwindow vw vc_hi vc_lo vc0 vrep hi_hv lo_hv nbias pbias pd_hv pd_hv_b avdd avss window
 
 * LEVEL SHIFTERS
 xshift_hi hi_hv hi avdd avss dvdd dvss lshift_dn
@@ -23,6 +23,7 @@ xw_vcd vcd avss cparasitic c=20f
 xw_v1d v1d avss cparasitic c=30f
 xw_v2d v2d avss cparasitic c=30f
 xw_vo vo avss cparasitic c=30f
+xw_vw vw avss cparasitic c=30f
 xw_vrep vrep avss cparasitic c=40f
 xw_ia_p ia_p avss cparasitic c=15f
 xw_ia_n ia_n avss cparasitic c=15f

@@ -9,6 +9,7 @@ C {ipin.sym} -600 -760 0 0 {name=p2 lab=vref}
 C {ipin.sym} -600 -720 0 0 {name=p3 lab=fb}
 C {iopin.sym} -600 -680 0 0 {name=p4 lab=vrep}
 C {opin.sym} -600 -640 0 0 {name=p5 lab=vo}
+C {opin.sym} -560 -640 0 0 {name=p15 lab=vw}
 C {iopin.sym} -600 -600 0 0 {name=p6 lab=tap_g2}
 C {iopin.sym} -600 -560 0 0 {name=p7 lab=tap_g4}
 C {iopin.sym} -600 -520 0 0 {name=p8 lab=tap_g8}
@@ -103,7 +104,7 @@ C {sg13g2_pr/cap_cmim.sym} 2000 700 0 0 {name=CC model=cap_cmim w=32e-6 l=32e-6 
 C {lab_pin.sym} 2000 670 0 1 {name=l51 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 2000 730 0 1 {name=l52 sig_type=std_logic lab=vo}
 T {1.54 pF: about 17 MHz GBW with pair A's gm at every corner.} 2060 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CL model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CL model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 870 0 1 {name=l53 sig_type=std_logic lab=vo}
 C {lab_pin.sym} 2000 930 0 1 {name=l54 sig_type=std_logic lab=tap_g2}
 T {97 fF lead across the top 12 units. It cancels the pole of the string's own
@@ -143,11 +144,11 @@ C {sg13g2_pr/rppd.sym} 3600 250 0 0 {name=R11 w=1e-6 l=97e-6 model=rppd body=avs
 C {lab_pin.sym} 3600 220 0 1 {name=l75 sig_type=std_logic lab=s11}
 C {lab_pin.sym} 3600 280 0 1 {name=l76 sig_type=std_logic lab=s10}
 C {sg13g2_pr/rppd.sym} 3800 250 0 0 {name=R12 w=1e-6 l=97e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 220 0 1 {name=l77 sig_type=std_logic lab=s12}
+C {lab_pin.sym} 3800 220 0 1 {name=l77 sig_type=std_logic lab=vw}
 C {lab_pin.sym} 3800 280 0 1 {name=l78 sig_type=std_logic lab=s11}
 C {sg13g2_pr/rppd.sym} 4000 250 0 0 {name=R13 w=1e-6 l=97e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 220 0 1 {name=l79 sig_type=std_logic lab=s13}
-C {lab_pin.sym} 4000 280 0 1 {name=l80 sig_type=std_logic lab=s12}
+C {lab_pin.sym} 4000 280 0 1 {name=l80 sig_type=std_logic lab=vw}
 C {sg13g2_pr/rppd.sym} 4200 250 0 0 {name=R14 w=1e-6 l=97e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 220 0 1 {name=l81 sig_type=std_logic lab=s14}
 C {lab_pin.sym} 4200 280 0 1 {name=l82 sig_type=std_logic lab=s13}

@@ -161,55 +161,7 @@ C {lab_pin.sym} 3080 390 0 0 {name=l95 sig_type=std_logic lab=vc_hi_9}
 C {lab_pin.sym} 3080 450 0 0 {name=l96 sig_type=std_logic lab=vc_hi_10}
 C {sg13g2_pr/rppd.sym} 3140 420 0 0 {name=RVH11 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3140 390 0 0 {name=l97 sig_type=std_logic lab=vc_hi_10}
-C {lab_pin.sym} 3140 450 0 0 {name=l98 sig_type=std_logic lab=vc_hi_11}
-C {sg13g2_pr/rppd.sym} 3200 420 0 0 {name=RVH12 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 390 0 0 {name=l99 sig_type=std_logic lab=vc_hi_11}
-C {lab_pin.sym} 3200 450 0 0 {name=l100 sig_type=std_logic lab=vc_hi_12}
-C {sg13g2_pr/rppd.sym} 3260 420 0 0 {name=RVH13 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3260 390 0 0 {name=l101 sig_type=std_logic lab=vc_hi_12}
-C {lab_pin.sym} 3260 450 0 0 {name=l102 sig_type=std_logic lab=vc_hi_13}
-C {sg13g2_pr/rppd.sym} 3320 420 0 0 {name=RVH14 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3320 390 0 0 {name=l103 sig_type=std_logic lab=vc_hi_13}
-C {lab_pin.sym} 3320 450 0 0 {name=l104 sig_type=std_logic lab=vc_hi_14}
-C {sg13g2_pr/rppd.sym} 3380 420 0 0 {name=RVH15 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3380 390 0 0 {name=l105 sig_type=std_logic lab=vc_hi_14}
-C {lab_pin.sym} 3380 450 0 0 {name=l106 sig_type=std_logic lab=vc_hi_15}
-C {sg13g2_pr/rppd.sym} 3440 420 0 0 {name=RVH16 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3440 390 0 0 {name=l107 sig_type=std_logic lab=vc_hi_15}
-C {lab_pin.sym} 3440 450 0 0 {name=l108 sig_type=std_logic lab=vc_hi_16}
-C {sg13g2_pr/rppd.sym} 3500 420 0 0 {name=RVH17 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 390 0 0 {name=l109 sig_type=std_logic lab=vc_hi_16}
-C {lab_pin.sym} 3500 450 0 0 {name=l110 sig_type=std_logic lab=vc_hi_17}
-C {sg13g2_pr/rppd.sym} 3560 420 0 0 {name=RVH18 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3560 390 0 0 {name=l111 sig_type=std_logic lab=vc_hi_17}
-C {lab_pin.sym} 3560 450 0 0 {name=l112 sig_type=std_logic lab=vc_hi_18}
-C {sg13g2_pr/rppd.sym} 3620 420 0 0 {name=RVH19 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3620 390 0 0 {name=l113 sig_type=std_logic lab=vc_hi_18}
-C {lab_pin.sym} 3620 450 0 0 {name=l114 sig_type=std_logic lab=vc_hi_19}
-C {sg13g2_pr/rppd.sym} 3680 420 0 0 {name=RVH20 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3680 390 0 0 {name=l115 sig_type=std_logic lab=vc_hi_19}
-C {lab_pin.sym} 3680 450 0 0 {name=l116 sig_type=std_logic lab=vc_hi_20}
-C {sg13g2_pr/rppd.sym} 3740 420 0 0 {name=RVH21 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3740 390 0 0 {name=l117 sig_type=std_logic lab=vc_hi_20}
-C {lab_pin.sym} 3740 450 0 0 {name=l118 sig_type=std_logic lab=vc_hi_21}
-C {sg13g2_pr/rppd.sym} 3800 420 0 0 {name=RVH22 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 390 0 0 {name=l119 sig_type=std_logic lab=vc_hi_21}
-C {lab_pin.sym} 3800 450 0 0 {name=l120 sig_type=std_logic lab=vc_hi_22}
-C {sg13g2_pr/rppd.sym} 3860 420 0 0 {name=RVH23 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3860 390 0 0 {name=l121 sig_type=std_logic lab=vc_hi_22}
-C {lab_pin.sym} 3860 450 0 0 {name=l122 sig_type=std_logic lab=vc_hi_23}
-C {sg13g2_pr/rppd.sym} 3920 420 0 0 {name=RVH24 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3920 390 0 0 {name=l123 sig_type=std_logic lab=vc_hi_23}
-C {lab_pin.sym} 3920 450 0 0 {name=l124 sig_type=std_logic lab=vc_hi_24}
-C {sg13g2_pr/rppd.sym} 3980 420 0 0 {name=RVH25 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3980 390 0 0 {name=l125 sig_type=std_logic lab=vc_hi_24}
-C {lab_pin.sym} 3980 450 0 0 {name=l126 sig_type=std_logic lab=vc_hi_25}
-C {sg13g2_pr/rppd.sym} 4040 420 0 0 {name=RVH26 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4040 390 0 0 {name=l127 sig_type=std_logic lab=vc_hi_25}
-C {lab_pin.sym} 4040 450 0 0 {name=l128 sig_type=std_logic lab=vc_hi_26}
-C {sg13g2_pr/rppd.sym} 4100 420 0 0 {name=RVH27 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4100 390 0 0 {name=l129 sig_type=std_logic lab=vc_hi_26}
-C {lab_pin.sym} 4100 450 0 0 {name=l130 sig_type=std_logic lab=vc_hi}
+C {lab_pin.sym} 3140 450 0 0 {name=l98 sig_type=std_logic lab=vc_hi}
 C {sg13g2_pr/rppd.sym} 2540 550 0 0 {name=RVL1 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2540 520 0 0 {name=l139 sig_type=std_logic lab=vc0}
 C {lab_pin.sym} 2540 580 0 0 {name=l140 sig_type=std_logic lab=vc_lo_1}
@@ -242,55 +194,7 @@ C {lab_pin.sym} 3080 520 0 0 {name=l157 sig_type=std_logic lab=vc_lo_9}
 C {lab_pin.sym} 3080 580 0 0 {name=l158 sig_type=std_logic lab=vc_lo_10}
 C {sg13g2_pr/rppd.sym} 3140 550 0 0 {name=RVL11 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3140 520 0 0 {name=l159 sig_type=std_logic lab=vc_lo_10}
-C {lab_pin.sym} 3140 580 0 0 {name=l160 sig_type=std_logic lab=vc_lo_11}
-C {sg13g2_pr/rppd.sym} 3200 550 0 0 {name=RVL12 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 520 0 0 {name=l161 sig_type=std_logic lab=vc_lo_11}
-C {lab_pin.sym} 3200 580 0 0 {name=l162 sig_type=std_logic lab=vc_lo_12}
-C {sg13g2_pr/rppd.sym} 3260 550 0 0 {name=RVL13 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3260 520 0 0 {name=l163 sig_type=std_logic lab=vc_lo_12}
-C {lab_pin.sym} 3260 580 0 0 {name=l164 sig_type=std_logic lab=vc_lo_13}
-C {sg13g2_pr/rppd.sym} 3320 550 0 0 {name=RVL14 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3320 520 0 0 {name=l165 sig_type=std_logic lab=vc_lo_13}
-C {lab_pin.sym} 3320 580 0 0 {name=l166 sig_type=std_logic lab=vc_lo_14}
-C {sg13g2_pr/rppd.sym} 3380 550 0 0 {name=RVL15 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3380 520 0 0 {name=l167 sig_type=std_logic lab=vc_lo_14}
-C {lab_pin.sym} 3380 580 0 0 {name=l168 sig_type=std_logic lab=vc_lo_15}
-C {sg13g2_pr/rppd.sym} 3440 550 0 0 {name=RVL16 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3440 520 0 0 {name=l169 sig_type=std_logic lab=vc_lo_15}
-C {lab_pin.sym} 3440 580 0 0 {name=l170 sig_type=std_logic lab=vc_lo_16}
-C {sg13g2_pr/rppd.sym} 3500 550 0 0 {name=RVL17 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3500 520 0 0 {name=l171 sig_type=std_logic lab=vc_lo_16}
-C {lab_pin.sym} 3500 580 0 0 {name=l172 sig_type=std_logic lab=vc_lo_17}
-C {sg13g2_pr/rppd.sym} 3560 550 0 0 {name=RVL18 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3560 520 0 0 {name=l173 sig_type=std_logic lab=vc_lo_17}
-C {lab_pin.sym} 3560 580 0 0 {name=l174 sig_type=std_logic lab=vc_lo_18}
-C {sg13g2_pr/rppd.sym} 3620 550 0 0 {name=RVL19 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3620 520 0 0 {name=l175 sig_type=std_logic lab=vc_lo_18}
-C {lab_pin.sym} 3620 580 0 0 {name=l176 sig_type=std_logic lab=vc_lo_19}
-C {sg13g2_pr/rppd.sym} 3680 550 0 0 {name=RVL20 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3680 520 0 0 {name=l177 sig_type=std_logic lab=vc_lo_19}
-C {lab_pin.sym} 3680 580 0 0 {name=l178 sig_type=std_logic lab=vc_lo_20}
-C {sg13g2_pr/rppd.sym} 3740 550 0 0 {name=RVL21 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3740 520 0 0 {name=l179 sig_type=std_logic lab=vc_lo_20}
-C {lab_pin.sym} 3740 580 0 0 {name=l180 sig_type=std_logic lab=vc_lo_21}
-C {sg13g2_pr/rppd.sym} 3800 550 0 0 {name=RVL22 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3800 520 0 0 {name=l181 sig_type=std_logic lab=vc_lo_21}
-C {lab_pin.sym} 3800 580 0 0 {name=l182 sig_type=std_logic lab=vc_lo_22}
-C {sg13g2_pr/rppd.sym} 3860 550 0 0 {name=RVL23 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3860 520 0 0 {name=l183 sig_type=std_logic lab=vc_lo_22}
-C {lab_pin.sym} 3860 580 0 0 {name=l184 sig_type=std_logic lab=vc_lo_23}
-C {sg13g2_pr/rppd.sym} 3920 550 0 0 {name=RVL24 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3920 520 0 0 {name=l185 sig_type=std_logic lab=vc_lo_23}
-C {lab_pin.sym} 3920 580 0 0 {name=l186 sig_type=std_logic lab=vc_lo_24}
-C {sg13g2_pr/rppd.sym} 3980 550 0 0 {name=RVL25 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3980 520 0 0 {name=l187 sig_type=std_logic lab=vc_lo_24}
-C {lab_pin.sym} 3980 580 0 0 {name=l188 sig_type=std_logic lab=vc_lo_25}
-C {sg13g2_pr/rppd.sym} 4040 550 0 0 {name=RVL26 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4040 520 0 0 {name=l189 sig_type=std_logic lab=vc_lo_25}
-C {lab_pin.sym} 4040 580 0 0 {name=l190 sig_type=std_logic lab=vc_lo_26}
-C {sg13g2_pr/rppd.sym} 4100 550 0 0 {name=RVL27 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4100 520 0 0 {name=l191 sig_type=std_logic lab=vc_lo_26}
-C {lab_pin.sym} 4100 580 0 0 {name=l192 sig_type=std_logic lab=vc_lo}
+C {lab_pin.sym} 3140 580 0 0 {name=l160 sig_type=std_logic lab=vc_lo}
 T {Rv = 27 units of 1.25 kohm, the Rdeg unit: count = 16 x 1.25 / (k x 0.804), with the window's k = 0.93} 2540 610 0 0 0.25 0.25 {}
 T {I0 = 0.804 (vref - vtap)/Rdeg from a copy of the FDTA core} -60 810 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MIB1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -700 -600 0 0 {name=p1 lab=vo}
+C {ipin.sym} -700 -600 0 0 {name=p1 lab=vw}
 C {ipin.sym} -700 -560 0 0 {name=p2 lab=vc_hi}
 C {ipin.sym} -700 -520 0 0 {name=p3 lab=vc_lo}
 C {iopin.sym} -700 -480 0 0 {name=p4 lab=vc0}
@@ -20,7 +20,7 @@ C {iopin.sym} -700 -120 0 0 {name=p13 lab=avss}
 T {PORTS} -740 -680 0 0 0.4 0.4 {}
 T {pbias is not used in this block.} -740 -40 0 0 0.25 0.25 {}
 T {VC0 AND REPLICA} 0 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MD l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MD l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -590 0 1 {name=l14 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 -560 0 0 {name=l15 sig_type=std_logic lab=vc0}
 C {lab_pin.sym} 20 -530 0 1 {name=l16 sig_type=std_logic lab=vc0}
@@ -39,12 +39,12 @@ C {lab_pin.sym} -20 -290 0 0 {name=l23 sig_type=std_logic lab=pd_hv_b}
 C {lab_pin.sym} 20 -260 0 1 {name=l24 sig_type=std_logic lab=vc0}
 C {lab_pin.sym} 20 -290 0 1 {name=l25 sig_type=std_logic lab=avdd}
 T {power-down: vc0 to avdd turns every load off} 140 -310 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -560 0 0 {name=MRL l=2u w=66u ng=22 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -560 0 0 {name=MRL l=2u w=264u ng=22 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -590 0 1 {name=l26 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 780 -560 0 0 {name=l27 sig_type=std_logic lab=vc0}
 C {lab_pin.sym} 820 -530 0 1 {name=l28 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 820 -560 0 1 {name=l29 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=MRP l=0.4u w=440u ng=22 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -460 0 0 {name=MRP l=0.4u w=220u ng=22 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -490 0 1 {name=l30 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 780 -460 0 0 {name=l31 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 -430 0 1 {name=l32 sig_type=std_logic lab=vrep}
@@ -60,27 +60,27 @@ C {lab_pin.sym} 1100 -330 0 0 {name=l39 sig_type=std_logic lab=avss}
 T {22 fingers of the unit inverter, 176 uA: the nMOS sits 0.6 V above threshold,} 1000 -620 0 0 0.25 0.25 {}
 T {so gm/I is only about 3 per volt and 22 units are needed to stay under 2 kohm} 1000 -590 0 0 0.25 0.25 {}
 T {UPPER TRIP} 0 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MH1L l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -40 0 0 {name=MH1L l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 1 {name=l40 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 -40 0 0 {name=l41 sig_type=std_logic lab=vc_hi}
 C {lab_pin.sym} 20 -10 0 1 {name=l42 sig_type=std_logic lab=hs1}
 C {lab_pin.sym} 20 -40 0 1 {name=l43 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MH1P l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 60 0 0 {name=MH1P l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l44 sig_type=std_logic lab=hs1}
-C {lab_pin.sym} -20 60 0 0 {name=l45 sig_type=std_logic lab=vo}
+C {lab_pin.sym} -20 60 0 0 {name=l45 sig_type=std_logic lab=vw}
 C {lab_pin.sym} 20 90 0 1 {name=l46 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 20 60 0 1 {name=l47 sig_type=std_logic lab=hs1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MH1N l=2u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l48 sig_type=std_logic lab=h1}
-C {lab_pin.sym} -20 160 0 0 {name=l49 sig_type=std_logic lab=vo}
+C {lab_pin.sym} -20 160 0 0 {name=l49 sig_type=std_logic lab=vw}
 C {lab_pin.sym} 20 190 0 1 {name=l50 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 160 0 1 {name=l51 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MH2L l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -40 0 0 {name=MH2L l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l52 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 380 -40 0 0 {name=l53 sig_type=std_logic lab=vc_hi}
 C {lab_pin.sym} 420 -10 0 1 {name=l54 sig_type=std_logic lab=hs2}
 C {lab_pin.sym} 420 -40 0 1 {name=l55 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 60 0 0 {name=MH2P l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 60 0 0 {name=MH2P l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l56 sig_type=std_logic lab=hs2}
 C {lab_pin.sym} 380 60 0 0 {name=l57 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 420 90 0 1 {name=l58 sig_type=std_logic lab=h2}
@@ -124,27 +124,27 @@ C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=CW1 model=cparasitic C=20f spicep
 C {lab_pin.sym} 1400 70 0 0 {name=l88 sig_type=std_logic lab=hi_hv}
 C {lab_pin.sym} 1400 130 0 0 {name=l89 sig_type=std_logic lab=avss}
 T {LOWER TRIP} 0 460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=ML1L l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=ML1L l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l90 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -20 560 0 0 {name=l91 sig_type=std_logic lab=vc_lo}
 C {lab_pin.sym} 20 590 0 1 {name=l92 sig_type=std_logic lab=ls1}
 C {lab_pin.sym} 20 560 0 1 {name=l93 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=ML1P l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 660 0 0 {name=ML1P l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l94 sig_type=std_logic lab=ls1}
-C {lab_pin.sym} -20 660 0 0 {name=l95 sig_type=std_logic lab=vo}
+C {lab_pin.sym} -20 660 0 0 {name=l95 sig_type=std_logic lab=vw}
 C {lab_pin.sym} 20 690 0 1 {name=l96 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 20 660 0 1 {name=l97 sig_type=std_logic lab=ls1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 760 0 0 {name=ML1N l=2u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l98 sig_type=std_logic lab=l1}
-C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=vo}
+C {lab_pin.sym} -20 760 0 0 {name=l99 sig_type=std_logic lab=vw}
 C {lab_pin.sym} 20 790 0 1 {name=l100 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 20 760 0 1 {name=l101 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 560 0 0 {name=ML2L l=2u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 560 0 0 {name=ML2L l=2u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 530 0 1 {name=l102 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 380 560 0 0 {name=l103 sig_type=std_logic lab=vc_lo}
 C {lab_pin.sym} 420 590 0 1 {name=l104 sig_type=std_logic lab=ls2}
 C {lab_pin.sym} 420 560 0 1 {name=l105 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 660 0 0 {name=ML2P l=0.4u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 660 0 0 {name=ML2P l=0.4u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 630 0 1 {name=l106 sig_type=std_logic lab=ls2}
 C {lab_pin.sym} 380 660 0 0 {name=l107 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 420 690 0 1 {name=l108 sig_type=std_logic lab=l2}
