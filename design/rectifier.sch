@@ -152,16 +152,7 @@ C {lab_pin.sym} 2900 390 0 0 {name=l89 sig_type=std_logic lab=vc_hi_6}
 C {lab_pin.sym} 2900 450 0 0 {name=l90 sig_type=std_logic lab=vc_hi_7}
 C {sg13g2_pr/rppd.sym} 2960 420 0 0 {name=RVH8 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 390 0 0 {name=l91 sig_type=std_logic lab=vc_hi_7}
-C {lab_pin.sym} 2960 450 0 0 {name=l92 sig_type=std_logic lab=vc_hi_8}
-C {sg13g2_pr/rppd.sym} 3020 420 0 0 {name=RVH9 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3020 390 0 0 {name=l93 sig_type=std_logic lab=vc_hi_8}
-C {lab_pin.sym} 3020 450 0 0 {name=l94 sig_type=std_logic lab=vc_hi_9}
-C {sg13g2_pr/rppd.sym} 3080 420 0 0 {name=RVH10 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3080 390 0 0 {name=l95 sig_type=std_logic lab=vc_hi_9}
-C {lab_pin.sym} 3080 450 0 0 {name=l96 sig_type=std_logic lab=vc_hi_10}
-C {sg13g2_pr/rppd.sym} 3140 420 0 0 {name=RVH11 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3140 390 0 0 {name=l97 sig_type=std_logic lab=vc_hi_10}
-C {lab_pin.sym} 3140 450 0 0 {name=l98 sig_type=std_logic lab=vc_hi}
+C {lab_pin.sym} 2960 450 0 0 {name=l92 sig_type=std_logic lab=vc_hi}
 C {sg13g2_pr/rppd.sym} 2540 550 0 0 {name=RVL1 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2540 520 0 0 {name=l139 sig_type=std_logic lab=vc0}
 C {lab_pin.sym} 2540 580 0 0 {name=l140 sig_type=std_logic lab=vc_lo_1}
@@ -185,17 +176,8 @@ C {lab_pin.sym} 2900 520 0 0 {name=l151 sig_type=std_logic lab=vc_lo_6}
 C {lab_pin.sym} 2900 580 0 0 {name=l152 sig_type=std_logic lab=vc_lo_7}
 C {sg13g2_pr/rppd.sym} 2960 550 0 0 {name=RVL8 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2960 520 0 0 {name=l153 sig_type=std_logic lab=vc_lo_7}
-C {lab_pin.sym} 2960 580 0 0 {name=l154 sig_type=std_logic lab=vc_lo_8}
-C {sg13g2_pr/rppd.sym} 3020 550 0 0 {name=RVL9 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3020 520 0 0 {name=l155 sig_type=std_logic lab=vc_lo_8}
-C {lab_pin.sym} 3020 580 0 0 {name=l156 sig_type=std_logic lab=vc_lo_9}
-C {sg13g2_pr/rppd.sym} 3080 550 0 0 {name=RVL10 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3080 520 0 0 {name=l157 sig_type=std_logic lab=vc_lo_9}
-C {lab_pin.sym} 3080 580 0 0 {name=l158 sig_type=std_logic lab=vc_lo_10}
-C {sg13g2_pr/rppd.sym} 3140 550 0 0 {name=RVL11 w=2e-6 l=9.4e-6 model=rppd body=avss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3140 520 0 0 {name=l159 sig_type=std_logic lab=vc_lo_10}
-C {lab_pin.sym} 3140 580 0 0 {name=l160 sig_type=std_logic lab=vc_lo}
-T {Rv = 27 units of 1.25 kohm, the Rdeg unit: count = 16 x 1.25 / (k x 0.804), with the window's k = 0.93} 2540 610 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2960 580 0 0 {name=l154 sig_type=std_logic lab=vc_lo}
+T {Rv = 8 units of 1.25 kohm, the Rdeg unit: count = 16 x 0.9375 / (k x 0.804), with the window on vw and its k near 2.3} 2540 610 0 0 0.25 0.25 {}
 T {I0 = 0.804 (vref - vtap)/Rdeg from a copy of the FDTA core} -60 810 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MIB1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l201 sig_type=std_logic lab=avdd}

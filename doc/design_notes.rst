@@ -19,7 +19,7 @@ The input devices of the FDTA have their bulk at avss, so their sources follow t
 DDA phase margin at tap_g2
 --------------------------
 
-In block runs the DDA had only 46° to 50° of margin with fb on tap_g2. The string's own rppd capacitance, about 14 fF a unit, adds a pole near 9 MHz to the one at fb behind 75 kΩ, and tap_g2 has twice the loop gain of tap_g4. A lead capacitor of 97 fF (cap_cmim) from vo to tap_g2 brought the lowest margin to 68° (block runs, break at vo). It lowers the closed-loop bandwidth at tap_g4 from 3.8 MHz to 2.5 MHz, which the step and pulse rows absorb.
+In block runs the DDA had only 46° to 50° of margin with fb on tap_g2. The string's own rppd capacitance, about 14 fF a unit, adds a pole near 9 MHz to the one at fb behind 75 kΩ, and tap_g2 has twice the loop gain of tap_g4. A lead capacitor of 97 fF (cap_cmim) from vo to tap_g2 brought the lowest margin to 68° (block runs, break at vo). It lowers the closed-loop bandwidth at tap_g4 from 3.8 MHz to 2.5 MHz, which the step and pulse rows absorb. The DDA has since been resized (see "DDA for the window on vw"), and the lead is now 296 fF across a string of 12.5 kΩ units.
 
 The loop break at fb sees a local positive loop
 -----------------------------------------------
@@ -34,12 +34,13 @@ Upper trip compresses at slow_cold
 * Cause: at 3.0 V and −40 °C the stack of load, inverter pMOS and nMOS runs out of headroom at the upper trip. In block runs the upper trip reached only +0.348 V of the +0.4 V wanted at vo for |vd| = 0.4 V, while the lower one reached −0.402 V.
 * The modified inverter needs about Vtn + Vsg,p + (1 + k)·(ov0 + ΔV) of supply at the upper trip, with ov0 the load's overdrive at vc0 and ΔV the load-gate swing. Lowering vrep (through ov0) is the remaining lever, and it takes the lower trip deeper into weak inversion, where that path is already 3 to 4 times slower.
 * Attempt 1: vc0 was fed 6 µA (three nbias units) in place of 8 µA, which lowers the loads' overdrive at vc0 and vrep to 1.11 to 1.15 V. rise_hi rose to 42.1 mV at slow_cold, 47.2 mV at tt and 50.0 mV at fast_hot, and the static rows stayed within 37.0 to 63.0 mV (``signoff sim`` of rise and static at each corner). The lower path slowed in turn: with the steps of ``bench/step.sp`` at vd = 400 mV, step_down went from 282 ns to 383 ns at tt and from 318 ns to 578 ns at slow_cold, and function_wide went from 2 to 10 wrong points at tt, because the load at vc_lo = vc0 + 0.645 V is all but off. The 8 µA feed was kept, as the nearer of the two to every row.
-* Status: open, listed in ``signoff/pending``, one attempt recorded. The second review of the changed plan reaches the same limit by hand: with a gain of 4 the vo span needed at |vd| = 0.4 V does not fit 3.0 V at −40 °C with k near 1.
+* The second review of the changed plan reached the same limit by hand: with a gain of 4 the vo span needed at |vd| = 0.4 V does not fit 3.0 V at −40 °C with k near 1.
+* Closed by taking the window from vw at a gain of 3 with a wider unit (see "Window on vw" below). rise_hi is now 47.8 mV at slow_cold.
 
 Window collapses at 0.8 V difference
 ------------------------------------
 
-``bench/function.sp`` decides every point at vd = 0 and ±0.4 V correctly at all three corners, but at ±0.8 V it gets 2 of 10 points wrong at tt and all 10 at slow_cold (``signoff sim signoff/checker.toml function`` at each corner). At tt the lower alarm does not assert 30 mV beyond the lower edge, since the lower path takes microseconds at that current (block runs: 2.5 µs at 50 mV of overdrive at vo). At slow_cold vc_lo stands near 2.3 V against avdd = 3.0 V, which leaves the weak loads almost off. This is the case that the second review of the plan raised. It is open and listed.
+``bench/function.sp`` decides every point at vd = 0 and ±0.4 V correctly at all three corners, but at ±0.8 V it gets 2 of 10 points wrong at tt and all 10 at slow_cold (``signoff sim signoff/checker.toml function`` at each corner). At tt the lower alarm does not assert 30 mV beyond the lower edge, since the lower path takes microseconds at that current (block runs: 2.5 µs at 50 mV of overdrive at vo). At slow_cold vc_lo stands near 2.3 V against avdd = 3.0 V, which leaves the weak loads almost off. This is the case that the second review of the plan raised. It was closed by the window on vw, which decides every point at ±0.8 V at the three corners and at the nine crossings.
 
 Lower alarm is slow at 400 mV difference
 ----------------------------------------
@@ -47,7 +48,7 @@ Lower alarm is slow at 400 mV difference
 The second review of the changed plan pointed out that the step row does not fix vd, and that at vd = 400 mV the lower trip sits about 50 mV above the nMOS threshold, where the first stage's current is a fraction of a microampere. ``bench/step.sp`` now steps the common mode at vd = 0 and at vd = 400 mV. At 400 mV alarm_lo comes 282 ns after the step at tt, 318 ns at slow_cold and 270 ns at fast_hot, against 250 ns (``signoff sim signoff/checker.toml step`` at each corner). alarm_hi takes 110 to 143 ns there, and both take 73 to 135 ns at vd = 0.
 
 * Cause: the lower trip current. Raising it through a larger vc0 feed makes the upper trip compress further at slow_cold, and lowering it (attempt 1 above) slows this path more.
-* Status: open, listed in ``signoff/pending``.
+* Closed by the window on vw with vrep near 1.35 V, which keeps at least 4.6 µA in the lower first stage at its trip for |vd| = 0.4 V, and by the faster DDA.
 
 One analysis for each d_cosim run
 ---------------------------------
@@ -68,3 +69,59 @@ Operating points in power-down
 ------------------------------
 
 Every bench that starts in power-down (the sequencer holds pd_b low until en is synchronised, and ``bench/bias_startup.sp`` drives it low) reports that ngspice found its operating point only by its transient fallback. In power-down vo, the inverter outputs and the mirror gates of the DDA stand at high impedance, so the DC solution is poorly defined. None of these benches measures in its first microsecond, the ones with the sequencer measure nothing before ready (except wake, which times ready itself), and the thresholds come from DC sweeps with the macro powered, which converge directly.
+
+Window on vw
+------------
+
+The window now reads the string at vw = vrep + 3·vc, 12 units above vrep, while the DDA keeps vo = vrep + 4·vc on tap_g4. Every modified inverter, its second stage and the replica are one unit: load 34u/2u, inverter pMOS 24u/0.4u and nMOS 3.4u/4.8u at 16 µA. The nMOS has 16.3 µm² of gate, because k multiplies the load-gate error in the static threshold. Its W/L of 0.71 puts vrep at 1.346 V at slow_cold (1.224 V at its lowest, ff at 3.0 V and −40 °C, and 1.423 V at its highest, ss at 3.0 V and 125 °C). k is about 2.3, and Rv went to 8 units a side (16 × 0.9375 / (2.3 × 0.804) = 8.1).
+
+The lower first stage carries at least 4.57 µA at its trip for |vd| = 0.4 V and 1.56 µA at 0.8 V, over the three corners and the nine crossings, and the replica's output resistance is 1.14 to 1.75 kΩ. These figures, the k figures below and the thresholds at |vd| = 0.8 V (138 to 161 mV against 150 mV) come from a probe deck of the window in its core, run with ``signoff sim`` at the twelve corners outside the project.
+
+* Failure: the first unit with the 16 µm² nMOS ran at 8 µA with a 20u pMOS and missed step_down at vd = 0.4 V, 261.6 ns at tt and 276.6 ns at slow_cold (``signoff sim signoff/checker.toml step``). The window took 130 ns of it.
+* Cause: the first stage charges the second stage's large gate with the load current.
+* Fix: 16 µA a unit with the nMOS W/L scaled at the same area, and the pMOS widened to 24u to keep the upper trip's headroom. Four other trials of the window's part at ff_wcs_hot_3v6 (12 µA with a 14u pMOS, 16 µA with 16u, folded devices, a 32u load) gave 83 to 108 ns, and the 16u pMOS compressed k by ±20 %.
+* Still open: the local slope dVtrip/dVc spreads by ±15 % over the whole swing of the load gates (1.92 to 2.60 at the twelve corners, lowest on the top 0.6 to 0.8 V of the swing at 3.0 V on ss), against ±10 % in the plan. The effective k over the swing spreads by ±7 %, which is what the rise and the 0.8 V thresholds see, and both hold at every corner. It is listed in ``signoff/pending`` as a target that no row gates.
+
+DDA for the window on vw
+------------------------
+
+The DDA's GBW at noise gain 8 was 12.7 MHz at ss, 3.0 V and 125 °C, and vcd's RC was 26 ns, so step_down at vd = 0.4 V took 261 ns at ss_hot_3v0 with the new window (step probe). The pairs went to 100u/1.5u in ten fingers (same 150 µm², gm/Id 15 at ss, 3.0 V, 125 °C), Cc to 1.02 pF, and the divider units to 1u/77.25u (the same 20 kΩ with a third of the capacitance). GBW is now 30.4 MHz at that corner. The string went to 12.5 kΩ units and the lead across its top 12 units to 296 fF. The steps and failures on the way were these, all from ``signoff sim`` of dda_loop or step at the corner named.
+
+* Doubling the pairs' gm left 59.5° at fast_hot on tap_g2, from the mirror and output poles. The mirror went to 40u/2u and M5 to 40u/1u.
+* RZ of 140u or 180u held the loop gain near 0 dB up to 35 to 62 MHz on tap_g2, so the first crossover was read there (64° and 38° at slow_cold). RZ stays at 70u (9.1 kΩ).
+* Without the lead capacitor the margin was 54° at fast_hot.
+* The wider window unit dropped the margin from about 70° to 62.2° at fast_hot. Cc of 26u and a 10u lead gave 69°.
+* A trip taken exactly at input equal to output is ill-conditioned, because the second stage then sits at its own trip too. One fast_hot run read 55.6° from a false crossover at 2 kHz. dda_loop now puts the first stage's output 0.1 V above vw, within about 1 mV of vc from the trip.
+* At that point tap_g8 read 57.9° at fast_hot. A 5 kΩ string made it worse (54.5°), and a 14u lead gave 66.7°. The worst step rose from about 176 to 206.5 ns and the slew at slow_cold fell from 15.1 to 10.0 V/µs, both within their rows.
+
+No follower buffer was added. A probe at slow_cold (3.0 V, −40 °C, 60 µA) showed an nMOS follower topping out at 1.51 V (1.84 V with its body on its source) and a pMOS follower bottoming out at 1.15 V, against vo from vrep − 0.8 V to vrep + 0.8 V, about 0.4 V to 2.15 V.
+
+DDA margin a few millivolts off a trip
+--------------------------------------
+
+With vc a few millivolts short of a threshold, a first stage sits in its high-gain region with its output 0.4 to 1.2 V above vw. At ff_hot_3v0 with the upper stage's output 0.8 V above vw, the margin fell to 30.3° on tap_g8 and 50.7° on tap_g4, and the closed loop (vo − vrep) peaked by 2.2 to 2.5 dB against 0.5 dB at the trip.
+
+* Cause: the next stage's source follower makes the load drains (hs2, and hs1 once MH1P is in triode) swing with the first stage's gain. The loads' gate-drain capacitance, mainly MH2L's, couples that swing into vc_hi, and Rv carries it to vc0, where the replica's load MRL turns it into vrep inside the DDA loop. This was measured with a copy of the window whose gates could be driven from ideal copies of their nets: driving MH1L and MH2L from a copy of vc_hi gave 98.1° and 102.8° on tap_g8 and tap_g4, and 200 kΩ in series with MRL's gate gave 75.6°. Driving the first stages from a copy of vw, so that vw saw none of their Miller capacitance, left 28.9°.
+* Trials that did not help: 1.95 pF from vc0 to avdd, 0.49 pF from vc_hi to avdd, and a plain 296 fF on vw (27.5°), since a few picofarads are small beside vc0's own gate load at 2 MHz.
+* Attempts: 300 kΩ in series with MRL's gate gave 84.6° but lengthened wake to 1698.7 ns at tt and let one alarm through in wake_inside. A separate diode for the replica's gate gave 86.8° but raised the static sigma at slow_cold from 3.30/3.40 to 4.11/4.51 mV.
+* Fix: the vc0 diode MD and its feed MB are eight units (272u/2u at 128 µA), which makes vc0 stiff. The worst margin over every tap, both stages and offsets of 0.1 to 1.2 V is now 82.7° at ff_hot_3v0 and 88.9° at fast_hot on the schematic. The active current rose by 121 µA, to 0.756 mA at tt.
+* The row dda_pm_near_trip (``bench/near_trip.sp``) holds these points at every corner, since dda_loop takes only the trip itself.
+
+Tracking deck printed a delay with no signal
+--------------------------------------------
+
+The first ``bench/tracking.sp`` summed its crossing delays in a running total. On a flat input it printed 0 ns, and on a run cut short it printed a partial sum, although ngspice had voided both runs. The sum is now one expression of named measures, and a control-voltage span under 20 mV names a vector that does not exist, so the run fails with no delay printed.
+
+Drawing the DDA
+---------------
+
+``layout/dda.tcl`` draws the DDA and its string with the kit's generators, about 177 µm × 106 µm. The failures met while drawing, each found by ``signoff extract`` or ``signoff run signoff/dda.toml``, were these.
+
+* A procedure named ``units`` shadowed Magic's own command and broke the generators. It was renamed.
+* A second run placed cells on copies of themselves, since Magic reloaded the old ``dda.mag``. The script now clears ``build/layout`` first.
+* Magic wrote rppd without EXTBlock (111/0). The script writes a small GDS cell with the blocking boxes and reads it back read-only, so it streams out unchanged.
+* TM1.b errors at CC's top-plate bar, 0.9 µm from the plates. The bar was moved 1.8 µm away.
+* String nodes shorted where nets shared a track. Tracks are now one segment a net, and the script stops if two segments on a track overlap.
+* Section gates were left open where bus joins were measured from the strip ends. They are measured from the gate-bus ends.
+* M3.c1 end caps at three vias where Metal3 started on a bare via. Pads were added.
+* The first floorplan lost 4.8° of margin at fast_hot against the schematic. Moving the source bus between gate and drain, narrowing the tracks, separating n1 from nd, giving fb its own join and moving the sink next to vo brought the loss to about 3°. Deleting wiring capacitors one net at a time from the extraction showed where it goes: fb's wiring 2.5°, nbias to vo 1.4° (mostly inside the generated M6 cell), and n1, nd and vrep 0.5° to 0.9° each.
