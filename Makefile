@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 NETLISTS := $(BLOCKS:%=$(BUILD)/xschem/%.spice)
 COSIM := $(BUILD)/rtl/sequencer.vvp
 
-.PHONY: all build netlists rtl main test unit signoff pending clean
+.PHONY: all build netlists rtl main test unit signoff pending crossings clean
 
 # MAIN JOB
 # The whole circuit at typical, with the logic, through its scripted sequence.
@@ -46,6 +46,41 @@ signoff:
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the supply, temperature, process and
+# passive ranges, outside CI. Its figures are recorded in doc/crossings.rst.
+CROSSING_BENCHES := static rise step pulse function dda_loop bias_startup fdta_step tracking
+CROSSING_CORNERS := ss_hot_3v0,ff_hot_3v0,ff_cold_3v0,sf_3v3,fs_3v3,fs_cold_3v0,sf_hot_3v6,ss_bcs_cold_3v0,ff_wcs_hot_3v6
+
+crossings: build
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
+
+# LAYOUT
+# layout/dda.tcl draws the DDA and its string in Magic. The blocks around the DDA are
+# turned into subcircuits, which the DDA's own sign-off simulates as schematics.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+AROUND := $(filter-out dda,$(BLOCKS))
+
+.PHONY: layout datasheet
+build: layout
+
+layout: $(BUILD)/layout/dda.gds $(AROUND:%=$(BUILD)/blocks/%.spice)
+
+$(BUILD)/layout/dda.gds: layout/dda.tcl $(NETLISTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dda.tcl </dev/null >$(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	@test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+
+# xschem comments out the .subckt and .ends lines of a netlist's top cell.
+$(BUILD)/blocks/%.spice: $(BUILD)/xschem/%.spice
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
+
+datasheet: doc/figures/dda_layout.png
+
+doc/figures/dda_layout.png: layout/picture.py $(BUILD)/layout/dda.gds
+	@mkdir -p $(@D)
+	klayout -zz -rd gds=$(BUILD)/layout/dda.gds -rd png=$@ -r layout/picture.py
 
 clean:
 	rm -rf $(BUILD)

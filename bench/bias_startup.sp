@@ -19,7 +19,9 @@ xload_lo lo 0 cparasitic c=20f
 .option method=gear reltol=1e-4
 .control
 * MIRROR OUTPUTS
-* Every device whose gate is nbias or pbias, in every block
+* Every device whose gate is nbias or pbias, in every block fed by the bias. The list below is
+* the schematic's. scripts/mirrors.tcl replaces it with the devices of the netlist in hand,
+* since a drawn block's extraction names and splits them differently.
 set mirrors = ( xdda.xmta.nsg13_hv_nmos xdda.xmtb.nsg13_hv_nmos xdda.xm6.nsg13_hv_nmos xfdta.xmb1.nsg13_hv_pmos xfdta.xmb2.nsg13_hv_pmos xfdta.xmt.nsg13_hv_nmos xrectifier.xmr0.nsg13_hv_pmos xrectifier.xmib1.nsg13_hv_pmos xrectifier.xmib2.nsg13_hv_pmos xrectifier.xmis.nsg13_hv_nmos xrectifier.xmibh.nsg13_hv_pmos xrectifier.xmibl.nsg13_hv_pmos xwindow.xmb.nsg13_hv_nmos )
 save v(pd_b) v(dvdd)
 foreach device $mirrors

@@ -22,7 +22,6 @@ xbias ibias nbias pbias pd_hv pd_hv_b avdd avss bias
 xw_vcd vcd avss cparasitic c=20f
 xw_v1d v1d avss cparasitic c=30f
 xw_v2d v2d avss cparasitic c=30f
-xw_vo vo avss cparasitic c=30f
 xw_vw vw avss cparasitic c=30f
 xw_vrep vrep avss cparasitic c=40f
 xw_ia_p ia_p avss cparasitic c=15f

@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts alarms.tcl]
+source [file join $here .. scripts mirrors.tcl]
 configure -verbose {body error}
 
 proc case {name} {
@@ -88,6 +89,48 @@ test read-ragged "a short row fails" -body {
 test column-missing "a missing column fails" -body {
   alarms::column [case three_pulses.txt] vcpin
 } -returnCodes error -match glob -result "the table has no column vcpin*"
+
+# MIRROR OUTPUTS
+proc text_of {name} {
+  return [mirrors::slurp [file join $::here cases $name]]
+}
+
+test mirrors-outputs "one device on each output net, drain and source either way round, other gates left out" -body {
+  set cells [mirrors::subcircuits [text_of mirror_cells.spice]]
+  lmap output [mirrors::outputs [dict get $cells amp]] {lindex $output 0}
+} -result {x0 x3 x4}
+
+test mirrors-continuation "a device continued on a + line keeps its model" -body {
+  set cells [mirrors::subcircuits [text_of mirror_cells.spice]]
+  lindex [mirrors::outputs [dict get $cells amp]] 1
+} -result {x3 sg13_hv_pmos out}
+
+test mirrors-deck "the deck watches every block but the bias, under the core's instance names" -body {
+  lassign [mirrors::deck [text_of mirror_deck.sp] [text_of mirror_core.spice] [text_of mirror_cells.spice] \
+             /run/header.spice /run/cells.spice /project/bench] text count
+  list $count [lsearch -inline -regexp [split $text "\n"] {set mirrors}] \
+    [lsearch -all -inline -regexp [split $text "\n"] {^\.include}]
+} -result {3 {set mirrors = ( xamp.x0.nsg13_hv_nmos xamp.x3.nsg13_hv_pmos xamp.x4.nsg13_hv_nmos )} {{.include /run/header.spice} {.include /run/cells.spice} {.include /project/design/checker_core.spice} {.include /project/bench/supplies.inc}}}
+
+test mirrors-three-nodes "a MOS line with a node missing fails" -body {
+  mirrors::outputs [dict get [mirrors::subcircuits [text_of mirror_three_nodes.spice]] amp]
+} -returnCodes error -match glob -result "device x0 has 2 nodes, not 4"
+
+test mirrors-no-ends "a subcircuit without .ends fails" -body {
+  mirrors::subcircuits ".subckt amp a b\nX0 a b c d sg13_hv_nmos"
+} -returnCodes error -result "subcircuit amp has no .ends"
+
+test mirrors-no-core "a core file without checker_core fails" -body {
+  mirrors::deck [text_of mirror_deck.sp] [text_of mirror_cells.spice] [text_of mirror_cells.spice] h n /p
+} -returnCodes error -result "the core netlist has no subcircuit checker_core"
+
+test mirrors-no-list "a deck with no mirror list fails" -body {
+  mirrors::deck "* title\n.control\n.endc" [text_of mirror_core.spice] [text_of mirror_cells.spice] h n /p
+} -returnCodes error -result "the deck sets its mirror list 0 times, not once"
+
+test mirrors-missing-file "a missing netlist fails" -body {
+  text_of absent.spice
+} -returnCodes error -match glob -result "no file at*"
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
