@@ -115,7 +115,7 @@ The first ``bench/tracking.sp`` summed its crossing delays in a running total. O
 Drawing the DDA
 ---------------
 
-``layout/dda.tcl`` draws the DDA and its string with the kit's generators, about 177 µm × 106 µm. The failures met while drawing, each found by ``signoff extract`` or ``signoff run signoff/dda.toml``, were these.
+``layout/dda.tcl`` draws the DDA and its string with the kit's generators, about 177 µm × 106 µm (signoff's figure dda.area_um2 is 18692 µm² in the ``.ci/run`` on commit d1f41ba). The failures met while drawing, each found by ``signoff extract`` or ``signoff run signoff/dda.toml``, were these.
 
 * A procedure named ``units`` shadowed Magic's own command and broke the generators. It was renamed.
 * A second run placed cells on copies of themselves, since Magic reloaded the old ``dda.mag``. The script now clears ``build/layout`` first.

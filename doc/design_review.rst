@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported the faults below, each with its failing case. A second reading of the plan against the specification raised four more cases, which were taken with the first cut and are listed after the first table.
 
-Figures are from the first cut, on the schematics. Unless a row says otherwise they come from ``signoff run signoff/checker.toml`` in ``.ci/run`` on a clean clone of commit 0024c26 (2026-12-22), and the tt figure is given first.
+In the first three tables the figures are from the first cut, on the schematics. Unless a row says otherwise they come from ``signoff run signoff/checker.toml`` in ``.ci/run`` on a clean clone of commit 0024c26 (2026-12-22), and the tt figure is given first. Where a row has been closed since, a sentence starting "Now:" gives what closed it and its figure from ``.ci/run`` on a clean clone of commit d1f41ba (2026-12-23), as tt / slow_cold / fast_hot, on the schematics with the drawn DDA extracted. The later sections hold the reviews of the first cut and of the plan with the window on vw.
 
 Review of the plan
 ------------------
@@ -26,7 +26,7 @@ Review of the plan
      - An FDTA output offset current is rectified like a signal and widens the window by 0.31·Rdeg per ampere whatever k is. With 20 µm² output mirrors at 40 µA σ was about 0.75 µA, 4.7 mV at vc. The DDA mirror and k were missing from the mismatch table.
      - blocks the static rows at 3σ
      - Output currents are balanced half-differences built from matched copies, so the FDTA's standing current cancels. Block runs gave an output offset σ of 119 to 144 nA (40 seeds, tt). The DDA mirror is 80 µm² a device.
-     - ``bench/static.sp`` with 30 samples at each corner: σ 2.92 mV (upper) and 3.87 mV (lower) at tt. The 3 mV stretch is missed on the lower edge.
+     - ``bench/static.sp`` with 30 samples at each corner: σ 2.92 mV (upper) and 3.87 mV (lower) at tt. The 3 mV stretch is missed on the lower edge. Now: 2.75 / 2.79 / 2.67 mV above and 2.30 / 2.40 / 2.24 mV below with 30 samples, and 2.88 and 2.74 mV at tt with 300 samples (C3).
    * - 3
      - A 3 % gain error from finite gm·Rdeg needs gm of 3.3 mS a device at 20 kΩ, so the FDTA alone would draw 0.67 mA and the macro 1.34 mA.
      - blocks active_current, or the rise margin
@@ -74,27 +74,27 @@ Second reading of the plan
      - The specification gives the pair up to 800 mV of difference, but the plan let the window flatten above about 0.5 V and no bench went past 0.4 V. At slow_cold with |vd| = 0.8 V the lower trip must reach vrep − 0.6 V, near the nMOS threshold.
      - open
      - Points just inside and outside both edges at ±0.8 V were added to the scripted sequence as a row of the project's own configuration. At tt the upper edge and the inside points are right, and the lower alarm does not assert 30 mV beyond its edge. At slow_cold the window collapses. Listed in ``signoff/pending``.
-     - ``bench/function.sp``, row function_wide: 2 wrong of 10 at tt, 10 at slow_cold, 0 at fast_hot.
+     - ``bench/function.sp``, row function_wide: 2 wrong of 10 at tt, 10 at slow_cold, 0 at fast_hot. Now: closed by the window on vw (F1); function_wide 0 / 0 / 0.
    * - R2
      - The static threshold was never simulated with the extracted DDA, so an offset from its layout would not be seen.
-     - not built yet
-     - The DDA is not drawn yet. The rule is kept in ``signoff/pending``: the static bench instantiates the extracted DDA and string inside checker_core with mismatch on the extracted devices, and fails where that netlist is missing.
-     - nothing yet
+     - fixed
+     - The DDA is drawn (``layout/dda.tcl``), and ``signoff/checker.toml`` gives it its layout with parasitics "c", so every bench, the static one too, simulates the extracted DDA and string inside checker_core. The kit's mismatch applies to each extracted device, each finger on its own.
+     - Now: static_hi 41.6 / 58.1, 41.2 / 58.0, 43.0 / 59.0 mV and static_lo 42.3 / 56.1, 42.7 / 57.1, 42.9 / 56.3 mV (mean − 3σ / mean + 3σ of 30 samples). With ``build/layout/dda.gds`` moved away, ``signoff run signoff/checker.toml --only spec`` gave every row "not measured" and ended in SIGNOFF FAIL, exit 1.
    * - R3
      - Phase margin was shown for tap_g4 only, and strapping fb to tap_g2 doubles the loop gain while the string's pole at fb moves down.
      - fixed on the schematic
      - ``bench/dda_loop.sp`` runs one macro for each tap and prints each margin. The DDA got a 97 fF lead capacitor from vo to tap_g2, since block runs showed 46° to 50° there without it. The extracted form waits for the layout.
-     - ``bench/dda_loop.sp``: 71.0°, 82.4° and 90.5° (tap_g2, tap_g4, tap_g8) at tt, 61.2° at worst (tap_g2, fast_hot).
+     - ``bench/dda_loop.sp``: 71.0°, 82.4° and 90.5° (tap_g2, tap_g4, tap_g8) at tt, 61.2° at worst (tap_g2, fast_hot). Now: on the extracted DDA, every tap at vc = 0 and at each trip, lowest 95.0 / 101.9 / 84.9° (F4).
    * - R4
      - No dynamic bench needed the window to follow the signal: with vc = 0 the static width alone keeps the sine silent, so a slow rectifier would pass.
      - fixed, with one part not built
      - The sine benches add 20 cycles with vc = +0.2·vd and 20 with vc = −0.2·vd, which peak 20 mV inside the window, as rows of the project's own configuration. No row yet holds the FDTA and rectifier to a tracking delay; block runs gave 36 ns at tt.
-     - ``bench/sine500k.sp``, row sine_500k_cm: no alarm at any corner. ``bench/sine1m.sp``, stretch row sine_1m_cm: no alarm at any corner.
+     - ``bench/sine500k.sp``, row sine_500k_cm: no alarm at any corner. ``bench/sine1m.sp``, stretch row sine_1m_cm: no alarm at any corner. Now: own row tracking (``bench/tracking.sp``), 35.3 / 32.4 / 42.0 ns against at most 50 ns.
 
-Review of the changed plan
---------------------------
+Review of the first cut's changes to the plan
+---------------------------------------------
 
-The first cut changed the plan in several blocks: gate lines in place of mirrored currents for the bias, no separate buffer in the DDA and a lead capacitor to tap_g2, flipped followers in the FDTA with its 0.804 gain taken into Rv, mirrors between the rectifier's diodes and its loads, the window's vc0 generator, sizes and paths, and the sequencer in the benches through d_cosim. The changed plan went, with the specification alone, to one reviewer who had no part in the work. The reviewer ran nothing and worked the cases by hand from the plan's figures and the kit's model files. The cases below are the faults reported, and the last column gives what was then run.
+The cases of this review are numbered P1 to P4. The first cut changed the plan in several blocks: gate lines in place of mirrored currents for the bias, no separate buffer in the DDA and a lead capacitor to tap_g2, flipped followers in the FDTA with its 0.804 gain taken into Rv, mirrors between the rectifier's diodes and its loads, the window's vc0 generator, sizes and paths, and the sequencer in the benches through d_cosim. The changed plan went, with the specification alone, to one reviewer who had no part in the work. The reviewer ran nothing and worked the cases by hand from the plan's figures and the kit's model files. The cases below are the faults reported, and the last column gives what was then run.
 
 .. list-table::
    :header-rows: 1
@@ -105,25 +105,138 @@ The first cut changed the plan in several blocks: gate lines in place of mirrore
      - Severity
      - Fix as built, or status
      - Covered by, and figure
-   * - C1
+   * - P1
      - At 400 mV difference and slow_cold vo must reach 1.59 V at the upper trip. The trip current is then about 29 µA, the inverter pMOS needs about 0.96 V, and the load is left 0.45 V against about 0.91 V of overdrive, deep in triode, so the rise falls under 40 mV.
      - blocks rise_hi at slow_cold
-     - Open. One attempt, feeding vc0 6 µA in place of 8 µA, met the row (42.1 mV) but slowed the lower path (C2) and was reverted. The reviewer's fixes (k near 2 with a wider load, or a gain of 2 on tap_g2) change the architecture and are not taken in the first cut.
-     - ``bench/rise.sp``: 38.7 mV at slow_cold, listed in ``signoff/pending``.
-   * - C2
+     - Open. One attempt, feeding vc0 6 µA in place of 8 µA, met the row (42.1 mV) but slowed the lower path (P2) and was reverted. The reviewer's fixes (k near 2 with a wider load, or a gain of 2 on tap_g2) change the architecture and are not taken in the first cut.
+     - ``bench/rise.sp``: 38.7 mV at slow_cold, listed in ``signoff/pending``. Now: closed by the window on vw (F1); rise_hi 48.7 / 47.9 / 50.9 mV.
+   * - P2
      - The lower trip lies near or below the nMOS threshold: about 50 mV of overdrive at vd = 400 mV and below threshold at 800 mV. A −150 mV step at vd = 400 mV must lift the first stage's output on a fraction of a microampere, and the step row does not fix vd.
      - blocks step_down and the 0.8 V decisions
      - Open. ``bench/step.sp`` now also steps at vd = 400 mV.
-     - ``bench/step.sp``: alarm_lo after 282 ns at tt, 318 ns at slow_cold and 270 ns at fast_hot at vd = 400 mV. ``bench/function.sp``: function_wide as in R1. Both listed in ``signoff/pending``.
-   * - C3
+     - ``bench/step.sp``: alarm_lo after 282 ns at tt, 318 ns at slow_cold and 270 ns at fast_hot at vd = 400 mV. ``bench/function.sp``: function_wide as in R1. Both listed in ``signoff/pending``. Now: closed by the window on vw (F1); step_down 177.3 / 192.7 / 173.9 ns at the worse of vd = 0 and 400 mV, function_wide 0 / 0 / 0.
+   * - P3
      - The sequencer is cleared only by en low. With en high from power-up the counter starts unknown in Icarus and at a random value in silicon, so ready can rise before the bias has settled.
      - degrades wake, and the reset test
      - Not built yet. The reset test is still to be written and must start with en high from power-up; the fix is a power-on reset input or a stated rule that en is low at power-up.
-     - listed in ``signoff/pending`` under the reset test
-   * - C4
+     - listed in ``signoff/pending`` under the reset test. Now: still open as F5; rst_n is planned and listed.
+   * - P4
      - The I0 tap at 3/32 of vref gives 0.1547 V, 3.3 % under 0.16 V, and 27 units of Rv are 0.9 % over 26.75. Together the static threshold sits near 48.8 mV with an ideal DDA gain.
      - cosmetic
      - Accepted. The DDA's gain error of +1 % to +3 % at vrep = 1.2 V moves it back up.
      - ``bench/static.sp``: means of 49.1 mV and 49.7 mV at tt.
 
 The reviewer found sound the divider and string arithmetic, the DDA's inner loop through vrep (one right-half-plane pole, one counter-clockwise encirclement, and a margin at the crossover that is the real one), the lead capacitor's zero and pole above the crossover, the pair B tail headroom, the FDTA's side currents at 0.8 V, the rectifier's compliance, the wake budget, the active current, the power-down paths and the logic's polarity. The extracted DDA, the margin at slow_cold, kickback onto vo and CPU time were not checked.
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist and run at its three corners, at seven crossing corners and with fb on tap_g2 and tap_g8, and the window was probed alone. The findings, and what now covers each, are below. Figures marked CI come from ``signoff run`` in ``.ci/run`` on a clean clone of commit d1f41ba, on the schematics with the drawn DDA extracted, and are given as tt / slow_cold / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and figure
+   * - F1
+     - Fed from vo at a gain of 4, the window's usable trip span at slow_cold was 0.68 V against 0.8 V for |vd| = 0.4 V and 1.2 V for 0.8 V. rise_hi was 38.7 mV at slow_cold, step_down at vd = 0.4 V took 282 to 318 ns, and at 0.8 V the lower stage ran on 6 nA.
+     - blocks rise_hi, step_down, function_wide
+     - The window reads the string at vw = vrep + 3·vc. The unit is load 34u/2u, pMOS 24u/0.4u and nMOS 3.4u/4.8u at 16 µA, k is about 2.3, and Rv is 8 units a side. The lower first stage carries at least 4.57 µA at its trip for |vd| = 0.4 V and 1.56 µA at 0.8 V over twelve corners.
+     - CI: rise_hi 48.7 / 47.9 / 50.9 mV, step_down 177.3 / 192.7 / 173.9 ns, function_wide 0 / 0 / 0 wrong. ``make crossings``: step_down at most 208.6 ns, function_wide 0 at all nine crossings.
+   * - F2
+     - Moving vrep alone could not fix F1, since the feed that raised rise_hi starved the lower trip and the one that fed the lower trip collapsed rise_hi.
+     - blocks the same rows
+     - vrep and the load's W/L were chosen together on vw. vrep is 1.346 V at slow_cold, 1.224 V at its lowest (ff, 3.0 V, −40 °C) and 1.423 V at its highest (ss, 3.0 V, 125 °C).
+     - as F1
+   * - F3
+     - The kit's resistor model reported a voltage over its vmax on the FDTA's degeneration units at fs and at ff with 3.0 V.
+     - checked, does not apply
+     - The warning is the r3_cmc model's test of V(i1,c) and V(i2,c), each resistor end against its body (avss). The kit's rppd model sets no vmax, so the default of 9.9e9 V stands, and the warning can only come from a Newton iterate that has diverged, never from a real bias. The SG13G2 process specification (section 2.8, Rppd) gives rppd a current density limit of 1.2 mA/µm and no voltage rating. Every rppd terminal lies between avss and avdd, and the largest current in a 2 µm unit is about 20 µA, 0.01 mA/µm.
+     - A probe deck with 2e10 V across an rppd printed the warning, and one with 3.3 V did not. None of the 81 runs of ``make crossings`` at nine crossings printed it, nor any of the 174 ngspice logs of the CI run on commit d1f41ba.
+   * - F4
+     - Phase margin at fast_hot was 61.2° on tap_g2 on the schematic, 1.2° above the limit before any layout parasitics.
+     - degraded dda_pm after extraction
+     - Pairs 100u/1.5u, mirror 40u/2u, M5 40u/1u, Cc 1.02 pF, RZ 9.1 kΩ, string of 12.5 kΩ units with a 296 fF lead across its top 12 units. The layout costs about 3° at each corner.
+     - CI, extracted DDA, lowest of nine values (three taps, at vc = 0 and at each trip): dda_pm 95.0 / 101.9 / 84.9°. ``signoff/dda.toml`` runs the same dda_loop bench: 84.9° at worst (fast_hot).
+   * - F5
+     - The sequencer is cleared only by en low, so with en high from power-up its count stays unknown.
+     - blocks the reset test
+     - Not built yet. rst_n, the host's power-on reset, is listed in ``signoff/pending`` with the reset test.
+     - nothing yet
+   * - F6
+     - The specification names a buffer after the DDA's Miller stage. An nMOS follower tops out near 1.6 V and a pMOS follower bottoms out near 1.15 V at 3.0 V, against vo = vrep ± 0.8 V.
+     - deviation
+     - The Miller stage drives the string. A probe at slow_cold (3.0 V, −40 °C, 60 µA) gave an nMOS follower's top at 1.51 V (1.84 V with its body on its source) and a pMOS follower's bottom at 1.15 V, against vo from about 0.4 V to 2.15 V. The README states the deviation.
+     - CI: dda_swing 1.30 / 1.33 / 1.28 V each side (at least 0.8 V), dda_slew 12.6 / 9.98 / 14.8 V/µs.
+
+Review of the plan with the window on vw
+----------------------------------------
+
+The plan that moved the window to vw went, with the specification alone, to one reviewer who had no part in it. The reviewer ran nothing, and the window on vw was then run, nominal, at four crossing corners and with 30 samples at slow_cold, which raised C6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and figure
+   * - C1
+     - Rv/Rdeg was still 1.25/k, sized for the window on vo, which on vw gives a static threshold and a rise of 66.7 mV.
+     - blocks static and rise
+     - Rv = 16 × 0.9375 / (k × 0.804) units with k near 2.3, so 8 units of 1.25 kΩ a side. The static budget was redone with this k (below).
+     - CI: static_hi 41.6 / 58.1, 41.2 / 58.0, 43.0 / 59.0 mV and static_lo 42.3 / 56.1, 42.7 / 57.1, 42.9 / 56.3 mV (mean − 3σ / mean + 3σ of 30 samples), rise_lo 46.7 / 48.3 / 46.1 mV.
+   * - C2
+     - The lower trip's current is the nMOS current at a gate voltage near Vtn, and a wider load does not raise it. The nominal trial was 12 mV short at the 0.8 V edge at slow_cold.
+     - blocks function_wide at slow_cold
+     - vrep near 1.35 V at slow_cold from the unit nMOS's W/L of 0.71 at 16 µA. The thresholds at |vd| = 0.8 V are 138 to 161 mV against 150 mV over twelve corners (window probe).
+     - CI: function_wide 0 / 0 / 0. ``make crossings``: 0 at all nine.
+   * - C3
+     - A span that fits needs k of 2 to 3, which multiplies the load-gate error, so a small inverter nMOS would push 3σ past 20 mV.
+     - blocks static at 3σ
+     - Inverter nMOS of 16.3 µm². With 30 samples at each corner the contributors referred to vc are: DDA and divider 2.82 mV, the load gates 1.22 to 1.49 mV (upper) and 1.05 to 1.36 mV (lower), and each unit against the replica 0.70 to 0.76 mV. Their root sum is 3.22 and 3.15 mV at tt, against 3.14 and 3.21 mV measured (window budget deck, schematic DDA).
+     - CI (30 samples): sigma 2.75 / 2.79 / 2.67 mV above and 2.30 / 2.40 / 2.24 mV below, so the 3 mV stretch rows print met. ``signoff sim signoff/checker.toml static --corner tt --samples 300`` on the same tree gave 2.88 and 2.74 mV on the extracted DDA and 2.95 and 3.00 mV with ``--schematic``, so the 30-sample figures sit low by sampling and the stretch holds by about 0.1 to 0.3 mV at tt.
+   * - C4
+     - With a fixed bias current gm is lowest hot, so a DDA of 10 MHz cold gives 6 to 7 MHz at ss, 3.0 V, 125 °C and the step misses 250 ns there.
+     - blocks step at slow and hot
+     - Pairs at gm/Id 15 and Cc 1.02 pF. Own row dda_gbw holds GBW at 3.0 V and 125 °C at each corner.
+     - CI: dda_gbw 33.5 / 30.2 / 37.5 MHz (at least 9). ``make crossings``: 30.2 MHz at ss_hot_3v0.
+   * - C5
+     - vw sits inside the DDA loop, and a switching inverter's Miller capacitance loads it, so a loop run at vc = 0 reads high.
+     - degraded dda_pm
+     - ``bench/dda_loop.sp`` runs each tap at vc = 0 and with each first stage at its trip, found by a DC search. The string went to 12.5 kΩ units.
+     - CI: dda_pm 95.0 / 101.9 / 84.9° (extracted DDA).
+   * - C6
+     - step_down at vd = 0.4 V took 245.7 ns at ss, 3.0 V, 125 °C and 249.7 ns at ff with wcs passives, 3.6 V, 125 °C, most of it in the divider and DDA.
+     - left no margin on step_down
+     - GBW as in C4, and the divider's units at 1 µm width, a third of their capacitance at the same 20 kΩ. The window's share at vd = 0.4 V is 78 to 91 ns of the down step.
+     - CI: step_down 177.3 / 192.7 / 173.9 ns, own rows step_up_hot_3v0 154.7 / 170.2 / 138.2 ns and step_down_hot_3v0 184.0 / 202.2 / 166.1 ns. ``make crossings``: 208.6 ns at worst (ff_wcs_hot_3v6).
+
+Found while closing the corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and figure
+   * - N1
+     - With vc a few millivolts short of a threshold, a first stage in its high-gain region drives its load drains, and the loads' gate-drain capacitance couples that into vc_hi, through Rv into vc0 and through the replica into vrep inside the DDA loop. At ff, 3.0 V, 125 °C the margin fell to 30.3° on tap_g8 and 50.7° on tap_g4 with the upper stage's output 0.8 V above vw.
+     - blocked dda_pm a few millivolts off each trip
+     - The vc0 diode and its feed are eight units (128 µA), which makes vc0 stiff. The active current rose by 121 µA.
+     - Own row dda_pm_near_trip (``bench/near_trip.sp``, outputs 0.4, 0.8 and 1.2 V above vw, both stages, every tap). CI: 93.8 / 101.3 / 86.9°.
+   * - N2
+     - ``bench/bias_startup.sp`` named the DDA's devices as the schematic has them, and the extraction names and splits them differently, so the bench measured nothing on the drawn DDA.
+     - blocked bias_startup
+     - ``scripts/mirrors.tcl`` runs the bench on every device of the netlist in hand whose gate is nbias or pbias, one for each output net, with short tests of its own.
+     - CI: bias_startup 271.2 / 342.1 / 274.0 ns.
