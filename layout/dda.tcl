@@ -401,6 +401,20 @@ proc draw_mirror {left bottom} {
     set mirror(box) [list $left $bottom $right $top]
 }
 
+# A guard ring round a row of devices, with the devices' source rail run
+# out to the ring on metal 3 and stacked down to it.
+proc enclose {x0 x_last length y0 w kind device} {
+    global bus
+    set x2 [expr {$x_last + $length / 2.0 + 2.0}]
+    set y1 [expr {$y0 - $w / 2.0 - 1.9}]
+    set y2 [expr {$y0 + $w / 2.0 + 2.4}]
+    ring $x0 $y1 $x2 $y2 $kind
+    lassign $bus($device,source) left - source_y
+    hwire m3 [expr {$x0 + 0.05}] $left $source_y [expr {0.3 * $w}]
+    stack 1 3 [expr {$x0 + 0.25}] $source_y
+    return [list $x0 $y1 $x2 $y2]
+}
+
 # TAIL CURRENT SOURCES
 proc draw_tails {x0 bottom} {
     global bus tails
@@ -425,15 +439,7 @@ proc draw_tails {x0 bottom} {
     lassign $bus(MTB,source) left
     hwire m3 $right $left $source_y [expr {0.3 * $w}]
 
-    set x1 $x0
-    set x2 [expr {$xb + $length / 2.0 + 2.0}]
-    set y1 [expr {$y0 - $w / 2.0 - 1.9}]
-    set y2 [expr {$y0 + $w / 2.0 + 2.4}]
-    ring $x1 $y1 $x2 $y2 p
-    lassign $bus(MTA,source) left
-    hwire m3 [expr {$x1 + 0.05}] $left $source_y [expr {0.3 * $w}]
-    stack 1 3 [expr {$x1 + 0.25}] $source_y
-    set tails(box) [list $x1 $y1 $x2 $y2]
+    set tails(box) [enclose $x0 $xb $length $y0 $w p MTA]
 }
 
 # OUTPUT STAGE
@@ -458,20 +464,12 @@ proc draw_sink {x0 bottom} {
         }
     }
 
-    set x1 $x0
-    set x2 [expr {$x + $length / 2.0 + 2.0}]
-    set y1 [expr {$y0 - $w / 2.0 - 1.9}]
-    set y2 [expr {$y0 + $w / 2.0 + 2.4}]
-    ring $x1 $y1 $x2 $y2 p
-    lassign $bus(M6_0,source) left - source_y
-    hwire m3 [expr {$x1 + 0.05}] $left $source_y [expr {0.3 * $w}]
-    stack 1 3 [expr {$x1 + 0.25}] $source_y
+    set sink(box) [enclose $x0 $x $length $y0 $w p M6_0]
     foreach part {gate drain} {
         lassign $bus(M6_0,$part) left - y
         lassign $bus(M6_[expr {$sections - 1}],$part) - right
         set sink($part) [list $left $right $y]
     }
-    set sink(box) [list $x1 $y1 $x2 $y2]
 }
 
 proc draw_driver {x0 bottom} {
@@ -482,15 +480,7 @@ proc draw_driver {x0 bottom} {
     set length [expr {$nf * ($l + 0.38) + 0.3}]
     set x [expr {$x0 + 2.0 + $length / 2.0}]
     fingered [mos_cell sg13_hv_pmos $w $l $nf 1] M5 $x $y0 $w $l $nf 1
-    set x1 $x0
-    set x2 [expr {$x + $length / 2.0 + 2.0}]
-    set y1 [expr {$y0 - $w / 2.0 - 1.9}]
-    set y2 [expr {$y0 + $w / 2.0 + 2.4}]
-    ring $x1 $y1 $x2 $y2 n
-    lassign $bus(M5,source) left - source_y
-    hwire m3 [expr {$x1 + 0.05}] $left $source_y [expr {0.3 * $w}]
-    stack 1 3 [expr {$x1 + 0.25}] $source_y
-    set driver(box) [list $x1 $y1 $x2 $y2]
+    set driver(box) [enclose $x0 $x $length $y0 $w n M5]
 }
 
 # FEEDBACK STRING
