@@ -26,7 +26,8 @@ foreach device $outputs
 end
 tran 0.1n 6u 0 1n
 
-* Overshoot of each output current on each edge that raises it, as a share of its step
+* Overshoot of each output current on each edge that moves it by more than 1 uA: how far it
+* runs past its new level, up or down, as a share of its step
 foreach device $outputs
   let current = @n.xdut.xfdta.{$device}.nsg13_hv_pmos[ids]
   foreach edge 2u 3u 4u 5u
