@@ -31,7 +31,7 @@ The DDA has no output buffer, which the specification names after its Miller sta
 
 ## Results
 
-All figures are from `signoff run signoff/checker.toml` in `.ci/run` on a clean clone of commit d1f41ba (2026-12-23, exit 0, 1018 s for the checker's benches), as its `spec/table.md` and `spec/values.csv` give them. Every bench simulates the drawn DDA and string extracted by Magic (parasitics "c") with every other block as its schematic; signoff's table calls this mix "the schematic". Static rows give mean − 3σ and mean + 3σ of 30 mismatch samples, with the kit's mismatch on every extracted DDA device; other rows give the worst value at the corner.
+All figures are from `signoff run signoff/checker.toml` in `.ci/run` on a clean clone of commit d1f41ba (2026-12-23, exit 0, 1018 s for the checker's benches), as its `spec/table.md` and `spec/values.csv` give them. Every bench simulates the drawn DDA and string extracted by Magic (parasitics "c") with every other block as its schematic; signoff's table calls this mix "the schematic". Static rows give mean − 3σ and mean + 3σ of 30 mismatch samples, with the kit's mismatch on every extracted DDA device; other rows give the worst value at the corner. A second `.ci/run` on a clean clone of commit 7988864 (2026-12-23, exit 0), after the loop-gain benches were made to share one file and the layout script one procedure, printed the same figures to four significant digits.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
