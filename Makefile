@@ -40,6 +40,8 @@ test: build unit signoff pending
 
 unit:
 	tclsh tests/run.tcl
+	tclsh tests/logic/logic.test
+	tclsh model/tests.tcl
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
@@ -76,7 +78,9 @@ $(BUILD)/blocks/%.spice: $(BUILD)/xschem/%.spice
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
-datasheet: doc/figures/dda_layout.png
+# The transistor runs of the figures and the model's trip boundary at the three corners.
+datasheet: doc/figures/dda_layout.png model-plane
+	tclsh scripts/datasheet.tcl $(BUILD)/model
 
 doc/figures/dda_layout.png: layout/picture.py $(BUILD)/layout/dda.gds
 	@mkdir -p $(@D)
@@ -84,3 +88,24 @@ doc/figures/dda_layout.png: layout/picture.py $(BUILD)/layout/dda.gds
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL
+# Records of the real-number model too long for CI. The model bench gives each corner's
+# parameters in build/model, and the plane and the sines run the model with them in Icarus.
+MODEL_OUT := $(BUILD)/model
+MODEL_PARAMETERS := $(foreach corner,tt slow_cold fast_hot,$(MODEL_OUT)/spec/model/$(corner)/model_parameters.svh)
+
+.PHONY: model-parameters model-plane model-sines
+
+model-parameters: $(MODEL_PARAMETERS)
+
+# One signoff run writes all three corners, two ngspice processes at a time.
+$(MODEL_PARAMETERS) &: $(NETLISTS) $(BUILD)/layout/dda.gds scripts/model.tcl model/checker_model.sv rtl/sequencer.sv $(wildcard bench/model_*.sp)
+	signoff sim signoff/checker.toml model --corner tt,slow_cold,fast_hot -j 2 --out $(MODEL_OUT)
+	@for file in $(MODEL_PARAMETERS); do test -s $$file || { echo "no parameters in $$file"; exit 1; }; done
+
+model-plane: $(MODEL_PARAMETERS)
+	tclsh scripts/model.tcl plane $(MODEL_OUT) tt slow_cold fast_hot
+
+model-sines: $(MODEL_PARAMETERS)
+	tclsh scripts/model.tcl sines $(MODEL_OUT) tt slow_cold fast_hot

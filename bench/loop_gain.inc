@@ -143,6 +143,10 @@ foreach point $points
     let phase_margin_deg = phase_margin_deg - 360*floor((phase_margin_deg + 180)/360)
     echo tap_g$tap $name
     print dc_gain_db crossover_mhz phase_margin_deg
+    if $point = 0
+      set wr_singlescale
+      wrdata loop_tap_g{$tap}.txt loop_db loop_phase
+    end
   end
 
   * GAIN-BANDWIDTH

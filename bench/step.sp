@@ -15,13 +15,18 @@ vhalf_2 c s2 pwl(0 0 7u 0 7.001u 0.2)
 
 * MACRO
 ven en 0 pwl(0 0 0.1u 0 0.101u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control
-save v(v1) v(v2) v(vref) v(alarm_hi) v(alarm_lo) v(dvdd)
+save v(v1) v(v2) v(vref) v(alarm_hi) v(alarm_lo) v(dvdd) v(xdut.xcore.vw) v(xdut.xcore.vrep)
 tran 0.5n 12u 0 2n
 let vcpin = (v(v1) + v(v2))/2 - v(vref)
+let vdpin = v(v1) - v(v2)
+let vw_rep = v(xdut.xcore.vw) - v(xdut.xcore.vrep)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt vcpin vdpin vw_rep v(alarm_hi) v(alarm_lo)
 let half = v(dvdd)[0]/2
 set logic_half = $&half
 foreach start 2.9u 8.4u

@@ -16,11 +16,11 @@ vhalf_2 c s2 0
 * en rises at 0.2, 4 and 7 us, and falls at 3 and 6 us
 ven en 0 pwl(0 0 0.2u 0 0.201u {dvdd} 3u {dvdd} 3.001u 0 4u 0 4.001u {dvdd}
 + 6u {dvdd} 6.001u 0 7u 0 7.001u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control
-save v(en) v(ready) v(alarm_hi) v(alarm_lo) v(dvdd)
+save v(en) v(ready) v(alarm_hi) v(alarm_lo) v(dvdd) v(xdut.pd_b) v(xdut.xcore.vrep)
 set wr_singlescale
 set wr_vecnames
 
@@ -34,7 +34,7 @@ let t_valid_ns = t_first*1e9
 print t_valid_ns
 let t_valid_ns = t_second*1e9
 print t_valid_ns
-wrdata wake.txt v(en) v(ready) v(alarm_hi) v(alarm_lo)
+wrdata wake.txt v(en) v(ready) v(alarm_hi) v(alarm_lo) v(xdut.pd_b) v(xdut.xcore.vrep)
 .endc
 
 .end

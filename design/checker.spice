@@ -2,15 +2,15 @@
 
 .include checker_core.spice
 
-.subckt checker v1 v2 vref ibias fb tap_g2 tap_g4 tap_g8 en clk alarm_hi alarm_lo ready avdd avss dvdd dvss
+.subckt checker v1 v2 vref ibias fb tap_g2 tap_g4 tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd avss dvdd dvss
 
 xcore v1 v2 vref ibias fb tap_g2 tap_g4 tap_g8 pd_b hi lo avdd avss dvdd dvss checker_core
 
 * SEQUENCER
 * rtl/sequencer.sv runs in Icarus. The bridges stand for the standard cells' input thresholds,
 * clock-to-output delay and output edges.
-abridge_in [clk en hi lo] [clk_d en_d hi_d lo_d] logic_in
-aseq [clk_d en_d hi_d lo_d] [pd_b_d ready_d alarm_hi_d alarm_lo_d] sequencer_rtl
+abridge_in [clk en rst_n hi lo] [clk_d en_d rst_n_d hi_d lo_d] logic_in
+aseq [clk_d en_d rst_n_d hi_d lo_d] [pd_b_d ready_d alarm_hi_d alarm_lo_d] sequencer_rtl
 abridge_out [pd_b_d ready_d alarm_hi_d alarm_lo_d] [pd_b ready alarm_hi alarm_lo] logic_out
 .model logic_in adc_bridge(in_low={dvdd/2} in_high={dvdd/2} rise_delay=50p fall_delay=50p)
 .model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=300p)
@@ -19,5 +19,6 @@ abridge_out [pd_b_d ready_d alarm_hi_d alarm_lo_d] [pd_b ready alarm_hi alarm_lo
 * Input pin loads of the standard cells
 xw_clk clk dvss cparasitic c=5f
 xw_en en dvss cparasitic c=5f
+xw_rst_n rst_n dvss cparasitic c=5f
 
 .ends checker

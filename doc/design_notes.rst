@@ -125,3 +125,19 @@ Drawing the DDA
 * Section gates were left open where bus joins were measured from the strip ends. They are measured from the gate-bus ends.
 * M3.c1 end caps at three vias where Metal3 started on a bare via. Pads were added.
 * The first floorplan lost 4.8° of margin at fast_hot against the schematic. Moving the source bus between gate and drain, narrowing the tracks, separating n1 from nd, giving fb its own join and moving the sink next to vo brought the loss to about 3°. Deleting wiring capacitors one net at a time from the extraction showed where it goes: fb's wiring 2.5°, nbias to vo 1.4° (mostly inside the generated M6 cell), and n1, nd and vrep 0.5° to 0.9° each.
+
+Model of the DDA and the window
+-------------------------------
+
+The model takes each block's transfer from its own run (doc/model.rst). A straight line for the DDA's vw against vcd − vref missed by several millivolts at vw, because the closed-loop gain rises by up to 11 % toward the ends of ±0.1 V, and a single k for each inverter missed the upper trip at slow_cold, where it compresses above a load-gate offset of 0.175 V. The DDA is now a polynomial of order 7 over its range and each trip a table of 13 points. The model's threshold at 400 mV difference then lies within 0.12 to 0.29 mV of the transistors' at the three corners (``make model-parameters``).
+
+Removal of the sequencer's clear
+--------------------------------
+
+rst_n and en clear the flops through one AND gate, so the flow times recovery and removal from both pins. During the clock tree's repair the removal check at one count flop stood at 0.067 ns, under the flow's 0.1 ns hold margin, and the flow put two delay cells on the rst_n path. After routing it is 0.45 ns at the slow corner and 0.16 ns at the fast one (``signoff sim signoff/checker.toml flow``). ORFS's own ``make run`` passes openroad through ``tee`` and loses its exit code, so ``scripts/flow.tcl`` calls openroad itself for the timing report.
+
+Datasheet decks
+---------------
+
+The first ``bench/plane.sp`` measured the upper edge, ran the sweep for the lower one and then printed both, and the upper measures were gone, since each dc analysis opens a new plot. It now keeps them in variables before the second sweep, as ``bench/rise.sp`` does. The loop-gain files were first written as ``loop_tap_g$tap.txt``, which ngspice reads as the variable ``tap.txt``, so all three taps went to one file named ``loop_tap_g``. The name is now ``loop_tap_g{$tap}.txt``.
+

@@ -119,7 +119,7 @@ The cases of this review are numbered P1 to P4. The first cut changed the plan i
      - The sequencer is cleared only by en low. With en high from power-up the counter starts unknown in Icarus and at a random value in silicon, so ready can rise before the bias has settled.
      - degrades wake, and the reset test
      - Not built yet. The reset test is still to be written and must start with en high from power-up; the fix is a power-on reset input or a stated rule that en is low at power-up.
-     - listed in ``signoff/pending`` under the reset test. Now: still open as F5; rst_n is planned and listed.
+     - listed in ``signoff/pending`` under the reset test. Now: closed with F5.
    * - P4
      - The I0 tap at 3/32 of vref gives 0.1547 V, 3.3 % under 0.16 V, and 27 units of Rv are 0.9 % over 26.75. Together the static threshold sits near 48.8 mV with an ideal DDA gain.
      - cosmetic
@@ -165,8 +165,8 @@ The first cut was read netlist by netlist and run at its three corners, at seven
    * - F5
      - The sequencer is cleared only by en low, so with en high from power-up its count stays unknown.
      - blocks the reset test
-     - Not built yet. rst_n, the host's power-on reset, is listed in ``signoff/pending`` with the reset test.
-     - nothing yet
+     - rst_n, the host's power-on reset, is a pin of the macro. rst_n low or en low clears every flop of ``rtl/sequencer.sv`` at once, and the benches hold rst_n low for the first 50 ns. A release off the clock reaches only the synchroniser's first flop, since the count and ready hold until pd_b leaves the second.
+     - ``tests/logic/reset_tb.sv`` starts 24 cases of the model and 32 of the sequencer alone with en high from power-up, checks that ready is still unknown before the reset, and counts unknown outputs after it: reset.unknown_outputs 0 of 1344 checks (``signoff sim signoff/checker.toml reset``). The OpenROAD flow times recovery and removal of the clear at both Liberty corners.
    * - F6
      - The specification names a buffer after the DDA's Miller stage. An nMOS follower tops out near 1.6 V and a pMOS follower bottoms out near 1.15 V at 3.0 V, against vo = vrep ± 0.8 V.
      - deviation

@@ -6,6 +6,7 @@ module sequencer #(
 ) (
   input  logic clk,
   input  logic en,
+  input  logic rst_n,
   input  logic hi,
   input  logic lo,
   output logic pd_b,
@@ -14,21 +15,27 @@ module sequencer #(
   output logic alarm_lo
 );
 
+  logic       clear_n;
   logic [1:0] enable_sync;
-  logic [5:0] count;
+  logic [$clog2(SETTLE_CYCLES)-1:0] count;
+
+  // CLEAR
+  // The host's power-on reset and en low each clear every flop at once. Either can be
+  // released off the clock: only enable_sync[0] then sees a late edge, and the count
+  // and ready hold until pd_b comes out of the second flop.
+  assign clear_n = rst_n & en;
 
   // SYNCHRONISER
-  // en low clears everything at once; its rising edge is taken through two flops.
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) enable_sync <= 2'b00;
-    else     enable_sync <= {enable_sync[0], 1'b1};
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) enable_sync <= 2'b00;
+    else          enable_sync <= {enable_sync[0], 1'b1};
   end
 
   assign pd_b = enable_sync[1];
 
   // SETTLING COUNT
-  always_ff @(posedge clk or negedge en) begin
-    if (!en) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       count <= '0;
       ready <= 1'b0;
     end else if (pd_b && !ready) begin
