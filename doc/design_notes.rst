@@ -31,10 +31,10 @@ Upper trip compresses at slow_cold
 
 ``bench/rise.sp`` gives 38.7 mV for rise_hi at slow_cold (``signoff sim signoff/checker.toml rise --corner slow_cold``), against 40 mV. rise_lo is 49.3 mV at the same corner, and rise_hi is 46.8 mV at tt and 50.4 mV at fast_hot.
 
-* Cause: at 3.0 V and −40 °C the stack of load, inverter pMOS and nMOS runs out of headroom at the upper trip. In block runs the upper trip reached only +0.348 V of the +0.4 V wanted at vo for |vd| = 0.4 V, while the lower one reached −0.402 V.
+* Cause: at 3.0 V and −40 °C the stack of load, inverter pMOS and nMOS runs out of headroom at the upper trip. In block runs the upper trip reached only +0.348 V of the +0.4 V wanted at vo for \|vd\| = 0.4 V, while the lower one reached −0.402 V.
 * The modified inverter needs about Vtn + Vsg,p + (1 + k)·(ov0 + ΔV) of supply at the upper trip, with ov0 the load's overdrive at vc0 and ΔV the load-gate swing. Lowering vrep (through ov0) is the remaining lever, and it takes the lower trip deeper into weak inversion, where that path is already 3 to 4 times slower.
 * Attempt 1: vc0 was fed 6 µA (three nbias units) in place of 8 µA, which lowers the loads' overdrive at vc0 and vrep to 1.11 to 1.15 V. rise_hi rose to 42.1 mV at slow_cold, 47.2 mV at tt and 50.0 mV at fast_hot, and the static rows stayed within 37.0 to 63.0 mV (``signoff sim`` of rise and static at each corner). The lower path slowed in turn: with the steps of ``bench/step.sp`` at vd = 400 mV, step_down went from 282 ns to 383 ns at tt and from 318 ns to 578 ns at slow_cold, and function_wide went from 2 to 10 wrong points at tt, because the load at vc_lo = vc0 + 0.645 V is all but off. The 8 µA feed was kept, as the nearer of the two to every row.
-* The second review of the changed plan reached the same limit by hand: with a gain of 4 the vo span needed at |vd| = 0.4 V does not fit 3.0 V at −40 °C with k near 1.
+* The second review of the changed plan reached the same limit by hand: with a gain of 4 the vo span needed at \|vd\| = 0.4 V does not fit 3.0 V at −40 °C with k near 1.
 * Closed by taking the window from vw at a gain of 3 with a wider unit (see "Window on vw" below). rise_hi is now 47.8 mV at slow_cold.
 
 Window collapses at 0.8 V difference
@@ -48,7 +48,7 @@ Lower alarm is slow at 400 mV difference
 The second review of the changed plan pointed out that the step row does not fix vd, and that at vd = 400 mV the lower trip sits about 50 mV above the nMOS threshold, where the first stage's current is a fraction of a microampere. ``bench/step.sp`` now steps the common mode at vd = 0 and at vd = 400 mV. At 400 mV alarm_lo comes 282 ns after the step at tt, 318 ns at slow_cold and 270 ns at fast_hot, against 250 ns (``signoff sim signoff/checker.toml step`` at each corner). alarm_hi takes 110 to 143 ns there, and both take 73 to 135 ns at vd = 0.
 
 * Cause: the lower trip current. Raising it through a larger vc0 feed makes the upper trip compress further at slow_cold, and lowering it (attempt 1 above) slows this path more.
-* Closed by the window on vw with vrep near 1.35 V, which keeps at least 4.6 µA in the lower first stage at its trip for |vd| = 0.4 V, and by the faster DDA.
+* Closed by the window on vw with vrep near 1.35 V, which keeps at least 4.6 µA in the lower first stage at its trip for \|vd\| = 0.4 V, and by the faster DDA.
 
 One analysis for each d_cosim run
 ---------------------------------
@@ -75,7 +75,7 @@ Window on vw
 
 The window now reads the string at vw = vrep + 3·vc, 12 units above vrep, while the DDA keeps vo = vrep + 4·vc on tap_g4. Every modified inverter, its second stage and the replica are one unit: load 34u/2u, inverter pMOS 24u/0.4u and nMOS 3.4u/4.8u at 16 µA. The nMOS has 16.3 µm² of gate, because k multiplies the load-gate error in the static threshold. Its W/L of 0.71 puts vrep at 1.346 V at slow_cold (1.224 V at its lowest, ff at 3.0 V and −40 °C, and 1.423 V at its highest, ss at 3.0 V and 125 °C). k is about 2.3, and Rv went to 8 units a side (16 × 0.9375 / (2.3 × 0.804) = 8.1).
 
-The lower first stage carries at least 4.57 µA at its trip for |vd| = 0.4 V and 1.56 µA at 0.8 V, over the three corners and the nine crossings, and the replica's output resistance is 1.14 to 1.75 kΩ. These figures, the k figures below and the thresholds at |vd| = 0.8 V (138 to 161 mV against 150 mV) come from a probe deck of the window in its core, run with ``signoff sim`` at the twelve corners outside the project.
+The lower first stage carries at least 4.57 µA at its trip for \|vd\| = 0.4 V and 1.56 µA at 0.8 V, over the three corners and the nine crossings, and the replica's output resistance is 1.14 to 1.75 kΩ. These figures, the k figures below and the thresholds at \|vd\| = 0.8 V (138 to 161 mV against 150 mV) come from a probe deck of the window in its core, run with ``signoff sim`` at the twelve corners outside the project.
 
 * Failure: the first unit with the 16 µm² nMOS ran at 8 µA with a 20u pMOS and missed step_down at vd = 0.4 V, 261.6 ns at tt and 276.6 ns at slow_cold (``signoff sim signoff/checker.toml step``). The window took 130 ns of it.
 * Cause: the first stage charges the second stage's large gate with the load current.

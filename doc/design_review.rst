@@ -18,7 +18,7 @@ Review of the plan
      - Fix as built
      - Covered by, and figure
    * - 1
-     - With inv_hi and inv_lo sized apart, the static width follows the headroom avdd − V(load) − Vtn − |Vtp|. Vth0 fell to about 36 mV at slow_cold and rose to about 65 mV at fast_hot, and supply alone moved it by ±7.5 mV.
+     - With inv_hi and inv_lo sized apart, the static width follows the headroom avdd − V(load) − Vtn − \|Vtp\|. Vth0 fell to about 36 mV at slow_cold and rose to about 65 mV at fast_hot, and supply alone moved it by ±7.5 mV.
      - blocks static_hi and static_lo
      - Every modified inverter and the replica use one unit (load 3u/2u, pMOS 20u/0.4u, nMOS 0.9u/2u). The static width comes from I0 = 0.16 V/Rdeg in Rv, made from vref by a copy of the FDTA's V-to-I, so W0 = k·Rv·I0.
      - ``bench/static.sp``, static_hi and static_lo with 30 samples at each corner: 40.4 to 57.9 mV and 38.1 to 61.3 mV (mean ± 3σ) at tt, 36.4 mV at worst (slow_cold, lower edge).
@@ -71,7 +71,7 @@ Second reading of the plan
      - Fix as built, or status
      - Covered by, and figure
    * - R1
-     - The specification gives the pair up to 800 mV of difference, but the plan let the window flatten above about 0.5 V and no bench went past 0.4 V. At slow_cold with |vd| = 0.8 V the lower trip must reach vrep − 0.6 V, near the nMOS threshold.
+     - The specification gives the pair up to 800 mV of difference, but the plan let the window flatten above about 0.5 V and no bench went past 0.4 V. At slow_cold with \|vd\| = 0.8 V the lower trip must reach vrep − 0.6 V, near the nMOS threshold.
      - open
      - Points just inside and outside both edges at ±0.8 V were added to the scripted sequence as a row of the project's own configuration. At tt the upper edge and the inside points are right, and the lower alarm does not assert 30 mV beyond its edge. At slow_cold the window collapses. Listed in ``signoff/pending``.
      - ``bench/function.sp``, row function_wide: 2 wrong of 10 at tt, 10 at slow_cold, 0 at fast_hot. Now: closed by the window on vw (F1); function_wide 0 / 0 / 0.
@@ -143,9 +143,9 @@ The first cut was read netlist by netlist and run at its three corners, at seven
      - Fix as built
      - Covered by, and figure
    * - F1
-     - Fed from vo at a gain of 4, the window's usable trip span at slow_cold was 0.68 V against 0.8 V for |vd| = 0.4 V and 1.2 V for 0.8 V. rise_hi was 38.7 mV at slow_cold, step_down at vd = 0.4 V took 282 to 318 ns, and at 0.8 V the lower stage ran on 6 nA.
+     - Fed from vo at a gain of 4, the window's usable trip span at slow_cold was 0.68 V against 0.8 V for \|vd\| = 0.4 V and 1.2 V for 0.8 V. rise_hi was 38.7 mV at slow_cold, step_down at vd = 0.4 V took 282 to 318 ns, and at 0.8 V the lower stage ran on 6 nA.
      - blocks rise_hi, step_down, function_wide
-     - The window reads the string at vw = vrep + 3·vc. The unit is load 34u/2u, pMOS 24u/0.4u and nMOS 3.4u/4.8u at 16 µA, k is about 2.3, and Rv is 8 units a side. The lower first stage carries at least 4.57 µA at its trip for |vd| = 0.4 V and 1.56 µA at 0.8 V over twelve corners.
+     - The window reads the string at vw = vrep + 3·vc. The unit is load 34u/2u, pMOS 24u/0.4u and nMOS 3.4u/4.8u at 16 µA, k is about 2.3, and Rv is 8 units a side. The lower first stage carries at least 4.57 µA at its trip for \|vd\| = 0.4 V and 1.56 µA at 0.8 V over twelve corners.
      - CI: rise_hi 48.7 / 47.9 / 50.9 mV, step_down 177.3 / 192.7 / 173.9 ns, function_wide 0 / 0 / 0 wrong. ``make crossings``: step_down at most 208.6 ns, function_wide 0 at all nine crossings.
    * - F2
      - Moving vrep alone could not fix F1, since the feed that raised rise_hi starved the lower trip and the one that fed the lower trip collapsed rise_hi.
@@ -166,7 +166,7 @@ The first cut was read netlist by netlist and run at its three corners, at seven
      - The sequencer is cleared only by en low, so with en high from power-up its count stays unknown.
      - blocks the reset test
      - rst_n, the host's power-on reset, is a pin of the macro. rst_n low or en low clears every flop of ``rtl/sequencer.sv`` at once, and the benches hold rst_n low for the first 50 ns. A release off the clock reaches only the synchroniser's first flop, since the count and ready hold until pd_b leaves the second.
-     - ``tests/logic/reset_tb.sv`` starts 24 cases of the model and 32 of the sequencer alone with en high from power-up, checks that ready is still unknown before the reset, and counts unknown outputs after it: reset.unknown_outputs 0 of 1344 checks (``signoff sim signoff/checker.toml reset``). The OpenROAD flow times recovery and removal of the clear at both Liberty corners.
+     - ``tests/logic/reset_tb.sv`` starts 24 cases of the model and 32 of the sequencer alone with en high from power-up, checks that ready is still unknown before the reset, and counts unknown outputs after it: reset.unknown_outputs 0 of 1344 checks in ``.ci/run`` on a clean clone of commit 74452c7, and sequencer.failures 0 of 7754 checks in the same run. The OpenROAD flow times recovery and removal of the clear at both Liberty corners.
    * - F6
      - The specification names a buffer after the DDA's Miller stage. An nMOS follower tops out near 1.6 V and a pMOS follower bottoms out near 1.15 V at 3.0 V, against vo = vrep ± 0.8 V.
      - deviation
@@ -195,7 +195,7 @@ The plan that moved the window to vw went, with the specification alone, to one 
    * - C2
      - The lower trip's current is the nMOS current at a gate voltage near Vtn, and a wider load does not raise it. The nominal trial was 12 mV short at the 0.8 V edge at slow_cold.
      - blocks function_wide at slow_cold
-     - vrep near 1.35 V at slow_cold from the unit nMOS's W/L of 0.71 at 16 µA. The thresholds at |vd| = 0.8 V are 138 to 161 mV against 150 mV over twelve corners (window probe).
+     - vrep near 1.35 V at slow_cold from the unit nMOS's W/L of 0.71 at 16 µA. The thresholds at \|vd\| = 0.8 V are 138 to 161 mV against 150 mV over twelve corners (window probe).
      - CI: function_wide 0 / 0 / 0. ``make crossings``: 0 at all nine.
    * - C3
      - A span that fits needs k of 2 to 3, which multiplies the load-gate error, so a small inverter nMOS would push 3σ past 20 mV.

@@ -31,10 +31,10 @@ Equations
 We write vc = (v1 + v2)/2 − vref and vd = v1 − v2 at the pins. Each block below is one section of the model, and each of its figures comes from that block's own run (next section).
 
 * Divider. x = vcd − vref = a_cm·vc + offset and u = v1d − v2d = a_d·vd + offset, each through a first-order lag whose time constant is the block's group delay at 500 kHz.
-* DDA. vw − vrep is a polynomial of order 7 in x, whose first two coefficients are the offset and the gain, fitted over |x| ≤ 0.1 V and continued along its end slope beyond. The closed-loop gain rises by up to 11 % toward the ends of that range, so a straight line would miss by several millivolts at vw. vo − vrep = A_o·x + offset is kept as a state for probing. The dynamics are two real poles, found from the closed-loop group delay at 100 kHz and the frequency at which the phase reaches −90°, and the dominant pole's state is slew-limited. The limit is the one for which the model's 50 % time on the block's own ±0.1 V steps of x matches the block's.
+* DDA. vw − vrep is a polynomial of order 7 in x, whose first two coefficients are the offset and the gain, fitted over \|x\| ≤ 0.1 V and continued along its end slope beyond. The closed-loop gain rises by up to 11 % toward the ends of that range, so a straight line would miss by several millivolts at vw. vo − vrep = A_o·x + offset is kept as a state for probing. The dynamics are two real poles, found from the closed-loop group delay at 100 kHz and the frequency at which the phase reaches −90°, and the dominant pole's state is slew-limited. The limit is the one for which the model's 50 % time on the block's own ±0.1 V steps of x matches the block's.
 * Replica shift. The string's current flows into vrep, whose output resistance turns it into a shift vrep = DDA_VREP + DDA_VREP_SLOPE·x. The trips are taken against the replica alone (WIN_VREP), so this shift counts toward vw.
 * FDTA. Io = gm·u + offset for each output stage, with ia_p = Io + c and ia_n = −Io + c, where c is the pair's common current. One lag carries the FDTA's group delay at 500 kHz.
-* Rectifier. vc0 − vc_hi = Rv_hi·(I0_hi − 2·Id + p(ia_p) + p(ia_n)), where p(i) = i/2 + √(i²/4 + Id²) is the current that a pre-biased class-AB diode passes on when its link carries i toward it. The lower half is the same with stage B's diodes, which pass negative link current. The sum tends to |Io| for |Io| ≫ Id and to 2·Id at Io = 0, which is the dead zone. One lag on each half carries its group delay at 500 kHz.
+* Rectifier. vc0 − vc_hi = Rv_hi·(I0_hi − 2·Id + p(ia_p) + p(ia_n)), where p(i) = i/2 + √(i²/4 + Id²) is the current that a pre-biased class-AB diode passes on when its link carries i toward it. The lower half is the same with stage B's diodes, which pass negative link current. The sum tends to \|Io\| for \|Io\| ≫ Id and to 2·Id at Io = 0, which is the dead zone. One lag on each half carries its group delay at 500 kHz.
 * Window. The trip of vw − vrep against the load-gate offset Δ (vc0 − vc_hi for inv_hi, vc_lo − vc0 for inv_lo) is a table of 13 points, one every 25 mV from 0 to 0.3 V, joined by a Catmull-Rom cubic. k is not flat at the top of the swing at slow_cold, where the upper trip compresses above Δ = 0.175 V, so a single slope or a low-order polynomial does not hold there.
 * Decisions. hi is decided when vrep + (vw − vrep) exceeds WIN_VREP plus the upper trip, and lo when it falls below WIN_VREP plus the lower trip. Each output follows its decision once the decision has stood for its delay, which is the window's and level shifter's delay measured at Δ = 0.05 V and 0.175 V and taken linearly between them.
 * Sequencer. The RTL takes hi and lo and gives ready and the gated alarms. In power-down (pd_b low) every analog state returns to rest and both decisions are low.
@@ -67,7 +67,7 @@ Block runs
      - window with both level shifters, load gates driven at vc0 ∓ Δ, vw driven from vrep
      - the replica's vrep, both trips at 13 offsets, and the delays for 100 mV steps of vw either side of each trip
 
-The bench also runs ``bench/model_threshold.sp``, the whole circuit on transistors (``design/checker_core.spice`` with the extracted DDA) as the rise bench runs it: DC sweeps of vc with 400 mV at the pins, for both signs of vd, with the 1 kΩ sources and the edges read at the pins. It prints each edge from the model and from the transistors, the parameters under ``block_`` names, and ``threshold_error_mv``, the largest |model − transistors| of the four edges. It exits non-zero when a simulation fails, a measure or a table is missing, a fit departs from its points by more than 1 mV, or a parameter is not a number. No parameter is fitted to the whole circuit.
+The bench also runs ``bench/model_threshold.sp``, the whole circuit on transistors (``design/checker_core.spice`` with the extracted DDA) as the rise bench runs it: DC sweeps of vc with 400 mV at the pins, for both signs of vd, with the 1 kΩ sources and the edges read at the pins. It prints each edge from the model and from the transistors, the parameters under ``block_`` names, and ``threshold_error_mv``, the largest \|model − transistors\| of the four edges. It exits non-zero when a simulation fails, a measure or a table is missing, a fit departs from its points by more than 1 mV, or a parameter is not a number. No parameter is fitted to the whole circuit.
 
 Parameters
 ----------
@@ -241,21 +241,21 @@ Edges in mV of vc at 400 mV of difference, from the same ``make model-parameters
      - −95.337
      - −95.215
      - 0.122
-     - 50.3 s
+     - 52.0 s
    * - slow_cold
      - 96.186
      - 96.475
      - −97.383
      - −97.338
      - 0.289
-     - 57.8 s
+     - 59.9 s
    * - fast_hot
      - 100.811
      - 101.009
      - −95.647
      - −95.454
      - 0.197
-     - 46.5 s
+     - 46.9 s
 
 The bench times are its own ``bench_seconds`` figure with two corners running side by side. Alone, ``signoff sim signoff/checker.toml model --corner C`` took 50.4 s, 58.0 s and 46.6 s at the three corners. The window run (17 to 18 s) and the whole-circuit run (10 to 17 s) take most of it, and the model itself about 2 s.
 
@@ -264,7 +264,7 @@ The model's edges at vd = 0 from the plane record below give its rise from 0 to 
 Trip boundary over the plane
 ----------------------------
 
-``make model-plane`` runs ``tclsh scripts/model.tcl plane build/model tt slow_cold fast_hot`` on the parameters above, with the model's step at 2 ns. For each corner it finds both edges at every 20 mV of vd from −0.8 V to +0.8 V and writes ``build/model/plane_CORNER.txt``: vd, the upper and lower edge in vc, the specified half-width 0.125·|vd| + 50 mV, and the edges as (v1, v2) with vref = 1.65 V. It then reads the alarms at 3993 points, vd every 50 mV and vc every 5 mV to ±0.3 V, and judges each against the specified law, leaving out the points within 15 mV of an edge (the function bench's guard band at the pins). The points that disagree are written to ``build/model/plane_CORNER_wrong.txt``.
+``make model-plane`` runs ``tclsh scripts/model.tcl plane build/model tt slow_cold fast_hot`` on the parameters above, with the model's step at 2 ns. For each corner it finds both edges at every 20 mV of vd from −0.8 V to +0.8 V and writes ``build/model/plane_CORNER.txt``: vd, the upper and lower edge in vc, the specified half-width 0.125·\|vd\| + 50 mV, and the edges as (v1, v2) with vref = 1.65 V. It then reads the alarms at 3993 points, vd every 50 mV and vc every 5 mV to ±0.3 V, and judges each against the specified law, leaving out the points within 15 mV of an edge (the function bench's guard band at the pins). The points that disagree are written to ``build/model/plane_CORNER_wrong.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ Trip boundary over the plane
      - 152.3, −140.7
      - 9.3 mV
 
-Every edge is symmetric in the sign of vd, for the reason given above. The farthest edge from the law lies at |vd| = 0.8 V at each corner, where the lower edge falls short of 150 mV at tt and fast_hot and the upper one at slow_cold.
+Every edge is symmetric in the sign of vd, for the reason given above. The farthest edge from the law lies at \|vd\| = 0.8 V at each corner, where the lower edge falls short of 150 mV at tt and fast_hot and the upper one at slow_cold.
 
 Sines of the difference
 -----------------------
@@ -364,7 +364,7 @@ Limits of the model
 * The runs are nominal. The model has no mismatch, so it does not give the static rows' spread.
 * The decision delays are taken for a 100 mV step of vw across the trip. In the step rows vw reaches the trip on the DDA's slope with less overdrive, so the model's alarms come earlier there than the transistors'. The model is not meant for the step, pulse or wake rows.
 * The rectifier's dead zone is static, with one lag for each half. The slower recovery of the diodes after a zero crossing of vd is not in the model.
-* Beyond |x| = 0.1 V (vc of ±200 mV) and beyond Δ = 0.3 V the model extrapolates, which leaves every decision outside the window right but says nothing of the DDA's clipping.
+* Beyond \|x\| = 0.1 V (vc of ±200 mV) and beyond Δ = 0.3 V the model extrapolates, which leaves every decision outside the window right but says nothing of the DDA's clipping.
 
 Tests
 -----
