@@ -86,7 +86,8 @@ end
 
 * DECISION DELAY
 * At two load-gate offsets, near those of 0 and 0.8 V of difference, vw steps 100 mV either
-* side of the trip found above. Sign -1 turns the steps over for the lower inverter.
+* side of a trip found again by a coarse sweep, whose 5 mV grain is small against the steps.
+* Sign -1 turns the steps over for the lower inverter.
 foreach delta 0.05 0.175
   alter vdelta_hi dc = $delta
   alter vdelta_lo dc = $delta

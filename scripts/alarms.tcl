@@ -1,6 +1,8 @@
 # Alarm counts and decision checks on tables that ngspice writes with wrdata
 # (set wr_singlescale, set wr_vecnames): a header of vector names, then one row a time point.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval alarms {
   namespace export read_table column pulses decisions
 }
@@ -8,13 +10,7 @@ namespace eval alarms {
 # READING
 
 proc alarms::read_table {path} {
-  if {![file readable $path]} {
-    error "no table at $path"
-  }
-  set stream [open $path r]
-  set text [read $stream]
-  close $stream
-  set lines [lmap line [split $text "\n"] {
+  set lines [lmap line [split [files::slurp $path] "\n"] {
     if {[string trim $line] eq ""} continue
     set line
   }]

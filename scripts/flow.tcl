@@ -1,4 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts files.tcl]
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 set work [file join $root build flow]
 set config [file join $root flow config.mk]
@@ -10,12 +11,9 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-  if {![file exists $path]} {
-    fail "missing $path"
+  if {[catch {files::slurp $path} text]} {
+    fail $text
   }
-  set channel [open $path]
-  set text [read $channel]
-  close $channel
   return $text
 }
 

@@ -3,6 +3,8 @@
 # extraction names and splits its devices differently from the schematic, so the list is
 # taken from the netlist and never written by hand.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval mirrors {
   namespace export subcircuits outputs instances deck
 }
@@ -139,16 +141,6 @@ proc mirrors::deck {deck_text core_text netlist_text header netlist folder} {
   return [list [join [list $title ".include $header" ".include $netlist" {*}$body] "\n"] [llength $probes]]
 }
 
-proc mirrors::slurp {path} {
-  if {![file readable $path]} {
-    error "no file at $path"
-  }
-  set stream [open $path r]
-  set text [read $stream]
-  close $stream
-  return $text
-}
-
 # MAIN
 # Runs as the bench's command from the project's root, with signoff's environment.
 proc mirrors::main {deck_path core_path} {
@@ -157,7 +149,7 @@ proc mirrors::main {deck_path core_path} {
       error "$name is not set"
     }
   }
-  lassign [deck [slurp $deck_path] [slurp $core_path] [slurp $::env(SIGNOFF_NETLIST)] \
+  lassign [deck [files::slurp $deck_path] [files::slurp $core_path] [files::slurp $::env(SIGNOFF_NETLIST)] \
               $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file dirname [file normalize $deck_path]]] text devices
   set run [file join $::env(SIGNOFF_DIR) bias_startup.sp]
   set stream [open $run w]

@@ -4,6 +4,8 @@
 #   tclsh scripts/model.tcl sines FOLDER CORNER...  alarm pulses over sines of the difference
 # FOLDER is the --out folder of a signoff sim of the model bench.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval model {
   variable root [file dirname [file dirname [file normalize [info script]]]]
   variable pi 3.14159265358979
@@ -245,16 +247,6 @@ proc model::log_errors {text} {
   return [regexp -all -inline -line -nocase $pattern $text]
 }
 
-proc model::slurp {path} {
-  if {![file readable $path]} {
-    error "no file at $path"
-  }
-  set stream [open $path r]
-  set text [read $stream]
-  close $stream
-  return $text
-}
-
 proc model::spit {path text} {
   set stream [open $path w]
   puts -nonewline $stream $text
@@ -280,12 +272,12 @@ proc model::deck {text header netlist folder} {
 proc model::simulate {name} {
   variable root
   set bench [file join $root bench $name.sp]
-  set text [deck [slurp $bench] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file dirname $bench]]
+  set text [deck [files::slurp $bench] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file dirname $bench]]
   set run [file join $::env(SIGNOFF_DIR) $name.sp]
   spit $run $text
   set log [file join $::env(SIGNOFF_DIR) $name.log]
   set failed [catch {exec ngspice -b $run >$log 2>@1}]
-  set output [slurp $log]
+  set output [files::slurp $log]
   set errors [log_errors $output]
   if {$failed || [llength $errors]} {
     puts [join [lrange $errors 0 9] "\n"]
@@ -591,7 +583,7 @@ proc model::parameter_text {parameters} {
 proc model::read_parameters {path} {
   set result [dict create]
   set pattern {^\s*\.([A-Z0-9_]+)\(([^)]*)\),?\s*$}
-  foreach {whole name value} [regexp -all -inline -line $pattern [slurp $path]] {
+  foreach {whole name value} [regexp -all -inline -line $pattern [files::slurp $path]] {
     if {![string is double -strict $value]} {
       error "parameter $name = $value in $path is not a number"
     }
@@ -619,7 +611,7 @@ proc model::icarus {bench folder args} {
     puts $message
     error "vvp failed on $bench, see $log"
   }
-  set text [slurp $log]
+  set text [files::slurp $log]
   set faults [regexp -all -inline -line {^(FAIL|ERROR|FATAL).*$} $text]
   if {[llength $faults]} {
     puts [join [lrange $faults 0 9] "\n"]

@@ -116,7 +116,7 @@ proc results::cell {row values} {
   return [number $greatest]
 }
 
-proc results::source {name} {
+proc results::origin {name} {
   switch -glob -- $name {
     model_threshold { return "model and transistors" }
     logic_* { return "RTL in Icarus" }
@@ -143,7 +143,7 @@ proc results::markdown {rows values status pending} {
     set cells [lmap corner $corners {
       cell $row [expr {[dict exists $values $name,$corner] ? [dict get $values $name,$corner] : ""}]
     }]
-    lappend lines "| $name | [limit $row] | [join $cells { | }] | [source $name] | [verdict $row $status $pending] |"
+    lappend lines "| $name | [limit $row] | [join $cells { | }] | [origin $name] | [verdict $row $status $pending] |"
   }
   return [join $lines \n]
 }
@@ -161,7 +161,7 @@ proc results::rst {rows values status pending} {
       set text [cell $row [expr {[dict exists $values $name,$corner] ? [dict get $values $name,$corner] : ""}]]
       lappend lines [string trimright "     - $text"]
     }
-    lappend lines "     - [source $name]" "     - [verdict $row $status $pending]"
+    lappend lines "     - [origin $name]" "     - [verdict $row $status $pending]"
   }
   return [join $lines \n]
 }

@@ -76,7 +76,7 @@ test early-no-enable "a run in which en never rises can't be judged" -body {
 # BAD INPUT
 test read-missing "a missing table fails" -body {
   case absent.txt
-} -returnCodes error -match glob -result "no table at*"
+} -returnCodes error -match glob -result "no file at*"
 
 test read-garbled "a field that is not a number fails" -body {
   case garbled.txt
@@ -92,7 +92,7 @@ test column-missing "a missing column fails" -body {
 
 # MIRROR OUTPUTS
 proc text_of {name} {
-  return [mirrors::slurp [file join $::here cases $name]]
+  return [files::slurp [file join $::here cases $name]]
 }
 
 test mirrors-outputs "one device on each output net, drain and source either way round, other gates left out" -body {

@@ -130,7 +130,7 @@ Targets outside the test command:
 | model/ | `checker_model.sv`, the real-number model of the whole checker, its Icarus benches and tests |
 | flow/ | the OpenROAD flow's configuration, constraints and timing report for the sequencer |
 | bench/ | ngspice testbenches, one for each row of the specification and of the project's own rows; `model_*.sp`, the model's block runs; `plane.sp`, the transistor trip boundary for the datasheet |
-| scripts/ | `alarms.tcl`, the alarm counts and decision checks on the waveforms that the benches write; `mirrors.tcl`, which runs the bias start-up bench on the devices of the netlist in hand; `model.tcl`, the model bench and its records; `logic.tcl`, the sequencer's bench and reset test; `flow.tcl`, the OpenROAD flow; `datasheet.tcl` and `results.tcl`, the datasheet's figures and the results tables |
+| scripts/ | `alarms.tcl`, the alarm counts and decision checks on the waveforms that the benches write; `mirrors.tcl`, which runs the bias start-up bench on the devices of the netlist in hand; `model.tcl`, the model bench and its records; `logic.tcl`, the sequencer's bench and reset test; `flow.tcl`, the OpenROAD flow; `datasheet.tcl` and `results.tcl`, the datasheet's figures and the results tables; `files.tcl`, the file reader they share |
 | signoff/ | configurations (`checker.toml`, `dda.toml`, `crossings/crossings.toml` for `make crossings` and `datasheet/datasheet.toml` for `make datasheet`), locked limits, pending list |
 | tests/ | tests of the scripts and their cases; `logic/`, the sequencer's bench and reset test; `faults/`, the planted faults |
 | doc/ | datasheet, model, design review, design notes, crossings; `figures/`, made by `make datasheet` |
