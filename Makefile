@@ -59,19 +59,21 @@ crossings: build
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
 
 # LAYOUT
-# layout/dda.tcl draws the DDA and its string in Magic. The blocks around the DDA are
-# turned into subcircuits, which the DDA's own sign-off simulates as schematics.
+# Each script in layout/ draws one block in Magic, sourcing layout/geometry.tcl, and writes
+# build/layout/BLOCK.gds. Every block is also turned into a plain subcircuit, which the drawn
+# blocks' own benches use for the blocks around them.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-AROUND := $(filter-out dda,$(BLOCKS))
+LAYOUTS := $(filter-out geometry,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout datasheet
 build: layout
 
-layout: $(BUILD)/layout/dda.gds $(AROUND:%=$(BUILD)/blocks/%.spice)
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds) $(BLOCKS:%=$(BUILD)/blocks/%.spice)
 
-$(BUILD)/layout/dda.gds: layout/dda.tcl $(NETLISTS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dda.tcl </dev/null >$(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
-	@test -s $@ || (tail -20 $(BUILD)/layout.log; exit 1)
+$(BUILD)/layout/%.gds: layout/%.tcl layout/geometry.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || (tail -20 $(@D)/$*.log; exit 1)
+	@test -s $@ || (tail -20 $(@D)/$*.log; exit 1)
 
 # xschem comments out the .subckt and .ends lines of a netlist's top cell.
 $(BUILD)/blocks/%.spice: $(BUILD)/xschem/%.spice
@@ -79,12 +81,12 @@ $(BUILD)/blocks/%.spice: $(BUILD)/xschem/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< >$@
 
 # The transistor runs of the figures and the model's trip boundary at the three corners.
-datasheet: doc/figures/dda_layout.png model-plane
+datasheet: $(LAYOUTS:%=doc/figures/%_layout.png) model-plane
 	tclsh scripts/datasheet.tcl $(BUILD)/model
 
-doc/figures/dda_layout.png: layout/picture.py $(BUILD)/layout/dda.gds
+doc/figures/%_layout.png: layout/picture.py $(BUILD)/layout/%.gds
 	@mkdir -p $(@D)
-	klayout -zz -rd gds=$(BUILD)/layout/dda.gds -rd png=$@ -r layout/picture.py
+	klayout -zz -rd gds=$(BUILD)/layout/$*.gds -rd png=$@ -r layout/picture.py
 
 clean:
 	rm -rf $(BUILD)
