@@ -4,6 +4,7 @@
 .include supplies.inc
 
 .csparam near_trip = 0
+.csparam at_vo = 0
 .include loop_gain.inc
 
 .end

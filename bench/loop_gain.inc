@@ -1,5 +1,6 @@
-* DDA loop gain on every tap: three macros and the analysis, shared by dda_loop.sp and
-* near_trip.sp. The including deck gives checker_core, the supplies and near_trip.
+* DDA loop gain on every tap: three macros and the analysis, shared by dda_loop.sp,
+* near_trip.sp and open_loop.sp. The including deck gives checker_core, the supplies,
+* near_trip and at_vo.
 
 * ONE MACRO FOR EACH TAP
 * fb is driven from the tap through a series voltage source, and a current can be injected
@@ -51,10 +52,14 @@ xload_lo8 lo8 0 cparasitic c=20f
 
 .control
 save v(fb2) v(ret2) v(fb4) v(ret4) v(fb8) v(ret8) i(vinj2) i(vinj4) i(vinj8)
-+ v(xdut4.vo) v(xdut4.vrep)
++ v(xdut2.vo) v(xdut4.vo) v(xdut8.vo) v(xdut4.vrep)
 + v(xdut2.vw) v(xdut4.vw) v(xdut8.vw)
 + v(xdut2.xwindow.h1) v(xdut4.xwindow.h1) v(xdut8.xwindow.h1)
 + v(xdut2.xwindow.l1) v(xdut4.xwindow.l1) v(xdut8.xwindow.l1)
+if at_vo = 1
+  save v(xdut2.xdda.vo_string) v(xdut4.xdda.vo_string) v(xdut8.xdda.vo_string)
+  + i(v.xdut2.xdda.vinj) i(v.xdut4.xdda.vinj) i(v.xdut8.xdda.vinj)
+end
 
 * OPERATING POINTS
 * The deck that includes this file sets near_trip with .csparam.
@@ -108,30 +113,45 @@ foreach point $points
   end
 
   * VOLTAGE INJECTION
-  alter vinj2 acmag = 1
-  alter vinj4 acmag = 1
-  alter vinj8 acmag = 1
-  alter iinj2 acmag = 0
-  alter iinj4 acmag = 0
-  alter iinj8 acmag = 0
+  * at_vo = 0 injects at fb. at_vo = 1 injects at vo inside each DDA, which
+  * scripts/open_loop.tcl has opened there, and leaves the sources at fb as plain wires.
+  foreach tap 2 4 8
+    if at_vo = 0
+      alter @vinj{$tap}[acmag] = 1
+      alter @iinj{$tap}[acmag] = 0
+    else
+      alter @vinj{$tap}[acmag] = 0
+      alter @iinj{$tap}[acmag] = 0
+      alter @v.xdut{$tap}.xdda.vinj[acmag] = 1
+      alter @i.xdut{$tap}.xdda.iinj[acmag] = 0
+    end
+  end
   ac dec 40 1k 1g
   set voltage_plot = $curplot
 
   * CURRENT INJECTION
-  alter vinj2 acmag = 0
-  alter vinj4 acmag = 0
-  alter vinj8 acmag = 0
-  alter iinj2 acmag = 1
-  alter iinj4 acmag = 1
-  alter iinj8 acmag = 1
+  foreach tap 2 4 8
+    if at_vo = 0
+      alter @vinj{$tap}[acmag] = 0
+      alter @iinj{$tap}[acmag] = 1
+    else
+      alter @v.xdut{$tap}.xdda.vinj[acmag] = 0
+      alter @i.xdut{$tap}.xdda.iinj[acmag] = 1
+    end
+  end
   ac dec 40 1k 1g
 
   * LOOP GAIN
   * T = (Tv*Ti - 1)/(Tv + Ti + 2), Middlebrook, exact for any loading at fb. The phase is
   * continuous from 1 kHz and may start near +180 or -180, so the margin is wrapped.
   foreach tap 2 4 8
-    let tv = -{$voltage_plot}.v(ret{$tap})/{$voltage_plot}.v(fb{$tap})
-    let ti = i(vinj{$tap})/(1 - i(vinj{$tap}))
+    if at_vo = 0
+      let tv = -{$voltage_plot}.v(ret{$tap})/{$voltage_plot}.v(fb{$tap})
+      let ti = i(vinj{$tap})/(1 - i(vinj{$tap}))
+    else
+      let tv = -{$voltage_plot}.v(xdut{$tap}.vo)/{$voltage_plot}.v(xdut{$tap}.xdda.vo_string)
+      let ti = i(v.xdut{$tap}.xdda.vinj)/(1 - i(v.xdut{$tap}.xdda.vinj))
+    end
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop)
     let loop_phase = 180/pi*cph(loop)
@@ -143,6 +163,12 @@ foreach point $points
     let phase_margin_deg = phase_margin_deg - 360*floor((phase_margin_deg + 180)/360)
     echo tap_g$tap $name
     print dc_gain_db crossover_mhz phase_margin_deg
+    if at_vo = 1
+      * The crossover times the tap's noise gain (4, 8 or 16 from tap_g2 to tap_g8), which
+      * is the gain-bandwidth that the loop shows on that tap
+      let crossover_gbw_mhz = crossover_mhz*2*$tap
+      print crossover_gbw_mhz
+    end
     if $point = 0
       set wr_singlescale
       wrdata loop_tap_g{$tap}.txt loop_db loop_phase

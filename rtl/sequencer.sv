@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-  parameter int SETTLE_CYCLES = 36  // bias 0.5 us and DDA 0.6 us, with margin, at 25 MHz
+  parameter int SETTLE_CYCLES = 23  // 0.92 us at 25 MHz, 1.2 times the slowest analog settling or more
 ) (
   input  logic clk,
   input  logic en,

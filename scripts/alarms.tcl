@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval alarms {
-  namespace export read_table column pulses decisions
+  namespace export read_table column pulses decisions after_ready
 }
 
 # READING
@@ -170,6 +170,26 @@ proc alarms::early {table threshold} {
   return $count
 }
 
+# Alarm pulses from the first rise of ready after from, up to to. An alarm already high
+# when ready rises is one pulse. ready must stay high from its rise to the window's end.
+proc alarms::after_ready {table threshold from to} {
+  set times [column $table time]
+  set rises [lmap time [crossings $times [column $table v(ready)] $threshold] {
+    if {$time <= $from || $time >= $to} continue
+    set time
+  }]
+  if {[llength $rises] == 0} {
+    error "ready never rises between $from and $to"
+  }
+  set start [expr {[lindex $rises 0] + 1e-12}]
+  gated $table $threshold $start $to
+  set count 0
+  foreach signal {v(alarm_hi) v(alarm_lo)} {
+    incr count [pulses $times [column $table $signal] $threshold $start $to]
+  }
+  return $count
+}
+
 # Times of the upward crossings of a level, interpolated.
 proc alarms::crossings {times values threshold} {
   set found {}
@@ -189,6 +209,7 @@ proc alarms::crossings {times values threshold} {
 # pulses FILE THRESHOLD NAME FROM TO [NAME FROM TO ...]
 # decisions FILE THRESHOLD START HOLD GUARD NAME FIRST LAST [NAME FIRST LAST ...]
 # early FILE THRESHOLD NAME
+# ready FILE THRESHOLD NAME FROM TO [NAME FROM TO ...]: pulses from the first rise of ready after FROM
 # Files are read from SIGNOFF_DIR where it is set.
 
 proc alarms::path {name} {
@@ -240,8 +261,19 @@ proc alarms::main {arguments} {
       }
       puts "$name = [early [read_table [path $file]] $threshold]"
     }
+    ready {
+      lassign $arguments verb file threshold
+      set table [read_table [path $file]]
+      set triples [lrange $arguments 3 end]
+      if {[llength $triples] == 0 || [llength $triples] % 3} {
+        error "ready takes FILE THRESHOLD, then NAME FROM TO triples"
+      }
+      foreach {name from to} $triples {
+        puts "$name = [after_ready $table $threshold $from $to]"
+      }
+    }
     default {
-      error "unknown verb '$verb': pulses, decisions or early"
+      error "unknown verb '$verb': pulses, decisions, early or ready"
     }
   }
 }

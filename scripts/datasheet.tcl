@@ -25,7 +25,7 @@ proc datasheet::need {path} {
 proc datasheet::simulate {} {
   variable corners
   variable runs
-  exec signoff sim signoff/datasheet/datasheet.toml plane step wake dda_loop \
+  exec signoff sim signoff/datasheet/datasheet.toml plane step wake open_loop \
       --corner [join $corners ,] --samples 0 --out $runs >@ stdout 2>@ stderr
 }
 
@@ -108,7 +108,7 @@ proc datasheet::step_figure {} {
 proc datasheet::wake_figure {} {
   set data [run_file wake tt wake.txt]
   set script "set multiplot layout 2,1 title 'Wake at tt, vc = +150 mV for the first two enables'\n"
-  append script "set grid\nset xrange \[0:10\]\nset key outside right\nset ylabel 'V'\n"
+  append script "set grid\nset xrange \[0:9\]\nset key outside right\nset ylabel 'V'\n"
   append script "set lmargin at screen 0.08\nset rmargin at screen 0.78\n"
   append script "set title 'logic'\nunset xlabel\n"
   append script "plot '$data' skip 1 using (\$1*1e6):(\$2) with lines lw 2 title 'en', " \
@@ -121,7 +121,7 @@ proc datasheet::wake_figure {} {
   plot wake 1000,700 $script
 }
 
-# DDA loop gain and phase on each tap at vc = 0, at the three corners.
+# DDA loop gain and phase opened at vo, on each tap at vc = 0, at the three corners.
 proc datasheet::loop_figure {} {
   variable corners
   variable colours
@@ -130,12 +130,12 @@ proc datasheet::loop_figure {} {
   foreach corner $corners {
     set colour [dict get $colours $corner]
     foreach tap {2 4 8} style {1 2 3} {
-      set data [run_file dda_loop $corner loop_tap_g$tap.txt]
+      set data [run_file open_loop $corner loop_tap_g$tap.txt]
       lappend gain "'$data' using 1:2 with lines lc rgb '$colour' dt $style title '$corner tap_g$tap'"
       lappend phase "'$data' using 1:3 with lines lc rgb '$colour' dt $style notitle"
     }
   }
-  set script "set multiplot layout 2,1 title 'DDA loop gain broken at fb, vc = 0'\n"
+  set script "set multiplot layout 2,1 title 'DDA loop gain opened at vo, vc = 0'\n"
   append script "set logscale x\nset grid\nset format x '%.0s%c'\nset xrange \[1e3:1e9\]\n"
   append script "set lmargin at screen 0.08\nset rmargin at screen 0.78\n"
   append script "set ylabel 'gain (dB)'\nunset xlabel\nset key outside right\nplot [join $gain {, }]\n"

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts alarms.tcl]
 source [file join $here .. scripts mirrors.tcl]
+source [file join $here .. scripts open_loop.tcl]
 configure -verbose {body error}
 
 proc case {name} {
@@ -72,6 +73,66 @@ test early-until-ready "pulses between each rise of en and ready are counted, no
 test early-no-enable "a run in which en never rises can't be judged" -body {
   alarms::early [case decisions.txt] 0.5
 } -returnCodes error -match glob -result "the table has no column v(en)*"
+
+# ALARMS AFTER READY
+# An alarm pulse before ready, then one alarm_lo pulse and one pulse on both alarms after it.
+test ready-counts-after-rise "pulses after ready rises are counted on both alarms, the one before it is not" -body {
+  alarms::after_ready [case ready_then_pulses.txt] 0.5 0 3e-6
+} -result 3
+
+test ready-window-end "the window's end cuts the count" -body {
+  list [alarms::after_ready [case ready_then_pulses.txt] 0.5 0 1.5e-6] [alarms::after_ready [case ready_then_pulses.txt] 0.5 0 2e-6]
+} -result {0 1}
+
+test ready-high-at-rise "an alarm that rises with ready is one pulse" -body {
+  list [alarms::after_ready [case wake_two_cycles.txt] 0.5 0.2e-6 2.9e-6] [alarms::after_ready [case wake_two_cycles.txt] 0.5 3.5e-6 6e-6]
+} -result {1 1}
+
+test ready-never "a window in which ready never rises can't be judged" -body {
+  alarms::after_ready [case wake_two_cycles.txt] 0.5 2e-6 3.5e-6
+} -returnCodes error -match glob -result "ready never rises*"
+
+test ready-falls "a window over which ready falls after its rise can't be judged" -body {
+  alarms::after_ready [case wake_two_cycles.txt] 0.5 0.2e-6 3.5e-6
+} -returnCodes error -match glob -result "ready falls at*"
+
+test ready-command "the command prints one figure for each window" -body {
+  set ::env(SIGNOFF_DIR) [file join $::here cases]
+  alarms::main [list ready ready_then_pulses.txt 0.5 late 0 3e-6]
+} -output "late = 3\n"
+
+# LOOP OPENED AT VO
+proc opened_lines {text} {
+  return [lmap line [split [open_loop::opened $text] "\n"] {string trim $line}]
+}
+
+test open-moves-string "the string's top unit and the lead capacitor leave vo, the drains and the Miller capacitor stay" -body {
+  set lines [opened_lines [files::slurp [file join $here cases open_dda.spice]]]
+  list [lsearch -inline -glob $lines X107*] [lsearch -inline -glob $lines X39*] \
+    [lsearch -inline -glob $lines X98*] [lsearch -inline -glob $lines X23*] [lsearch -inline -glob $lines Cw58*]
+} -result {{X107 vo_string net_26_5 avss rppd l=48.5u w=1u} {X39 vo_string tap_g2 cap_cmim l=14u w=14u} {X98 nc vo cap_cmim l=26u w=26u} {X23 avdd n1 vo avdd sg13_hv_pmos w=10u l=1u} {Cw58 avss vo 3.5e-14}}
+
+test open-injections "both injections sit in dda alone, between vo and vo_string" -body {
+  set lines [opened_lines [files::slurp [file join $here cases open_dda.spice]]]
+  list [lsearch -all -inline -glob $lines *inj*] [lindex $lines [expr {[lsearch $lines iinj*] + 1}]] \
+    [lsearch -inline -glob $lines {X1 *}]
+} -result {{{vinj vo_string vo dc 0 ac 0} {iinj 0 vo_string dc 0 ac 0}} .ends {X1 vo vw avss rppd l=1u w=1u}}
+
+test open-no-dda "a netlist without the DDA is refused" -body {
+  open_loop::opened ".subckt window vw vrep\n.ends\n"
+} -returnCodes error -result "the netlist defines subcircuit dda 0 times, not once"
+
+test open-second-unit "a second string unit on vo is refused" -body {
+  open_loop::opened [string map {"X108 net_26_5" "X108 vo"} [files::slurp [file join $here cases open_dda.spice]]]
+} -returnCodes error -match glob -result "on vo: 2 string units, 1 lead*"
+
+test open-no-lead "a DDA without its lead capacitor on vo is refused" -body {
+  open_loop::opened [string map {"X39 vo tap_g2" "X39 n1 tap_g2"} [files::slurp [file join $here cases open_dda.spice]]]
+} -returnCodes error -match glob -result "on vo: 1 string units, 0 lead*"
+
+test open-stray-capacitor "a MIM capacitor from vo to another net is refused" -body {
+  open_loop::opened [string map {"X98 nc vo" "X98 n1 vo"} [files::slurp [file join $here cases open_dda.spice]]]
+} -returnCodes error -match glob -result "a cap_cmim joins vo to n1*"
 
 # BAD INPUT
 test read-missing "a missing table fails" -body {

@@ -8,7 +8,7 @@ module sequencer_tb;
 
   localparam real PERIOD = 40.0;        // 25 MHz
   localparam int SYNC_EDGES = 2;
-  localparam int SETTLE_CYCLES = 36;
+  localparam int SETTLE_CYCLES = 23;
   localparam int READY_EDGES = SYNC_EDGES + SETTLE_CYCLES;
   localparam real DECISION_NS = 250.0;  // the specification's step limit bounds the model's own delay
   localparam real VREF = 1.65;
