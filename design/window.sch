@@ -57,9 +57,6 @@ C {lab_pin.sym} 820 -390 0 1 {name=l34 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 780 -360 0 0 {name=l35 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 820 -330 0 1 {name=l36 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 820 -360 0 1 {name=l37 sig_type=std_logic lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -360 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1100 -390 0 0 {name=l38 sig_type=std_logic lab=vrep}
-C {lab_pin.sym} 1100 -330 0 0 {name=l39 sig_type=std_logic lab=avss}
 T {15 copies of the unit inverter, 240 uA: the nMOS sits 0.6 to 0.7 V above threshold,} 1000 -620 0 0 0.25 0.25 {}
 T {so gm/I is only about 3 per volt and 15 units are needed to stay under 2 kohm at ss, 3.0 V, 125 C} 1000 -590 0 0 0.25 0.25 {}
 T {UPPER TRIP} 0 -140 0 0 0.4 0.4 {}
@@ -123,9 +120,6 @@ C {lab_pin.sym} 420 280 0 1 {name=l84 sig_type=std_logic lab=h2}
 C {lab_pin.sym} 380 310 0 0 {name=l85 sig_type=std_logic lab=pd_hv}
 C {lab_pin.sym} 420 340 0 1 {name=l86 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 420 310 0 1 {name=l87 sig_type=std_logic lab=avss}
-C {sg13g2_pr/cap_cpara.sym} 1400 100 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 70 0 0 {name=l88 sig_type=std_logic lab=hi_hv}
-C {lab_pin.sym} 1400 130 0 0 {name=l89 sig_type=std_logic lab=avss}
 T {LOWER TRIP} 0 460 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 560 0 0 {name=ML1L l=2u w=34u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l90 sig_type=std_logic lab=avdd}
@@ -177,9 +171,6 @@ C {lab_pin.sym} 420 880 0 1 {name=l126 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 380 910 0 0 {name=l127 sig_type=std_logic lab=pd_hv_b}
 C {lab_pin.sym} 420 940 0 1 {name=l128 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 420 910 0 1 {name=l129 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 0 {name=l130 sig_type=std_logic lab=lo_hv}
-C {lab_pin.sym} 1400 730 0 0 {name=l131 sig_type=std_logic lab=avss}
 T {SIZES} 0 1060 0 0 0.4 0.4 {}
 T {Every modified inverter is the same unit: load 34u/2u, pMOS 24u/0.4u, nMOS 3.4u/4.8u at 16 uA. The second stage re-takes the decision at its own trip.} 0 1110 0 0 0.25 0.25 {}
 T {The nMOS has 16.3 um2 of gate because k multiplies the load-gate error. Its W/L of 0.71 at 16 uA puts vrep near 1.35 V at slow_cold, which gives the lower trip current and the DDA pair B tail margin.} 0 1145 0 0 0.25 0.25 {}
