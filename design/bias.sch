@@ -56,12 +56,3 @@ C {lab_pin.sym} 880 880 0 0 {name=l26 sig_type=std_logic lab=pd_hv_b}
 C {lab_pin.sym} 920 910 0 1 {name=l27 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 880 0 1 {name=l28 sig_type=std_logic lab=avdd}
 T {pbias to avdd} 880 925 0 0 0.18 0.18 {}
-T {LINE LOADS} 0 1140 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1260 0 0 {name=CWN C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 100 1230 0 0 {name=l29 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 100 1290 0 0 {name=l30 sig_type=std_logic lab=avss}
-T {nbias runs to every block} 80 1305 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1260 0 0 {name=CWP C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 500 1230 0 0 {name=l31 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 500 1290 0 0 {name=l32 sig_type=std_logic lab=avdd}
-T {pbias runs to every block} 480 1305 0 0 0.18 0.18 {}
