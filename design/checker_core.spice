@@ -19,6 +19,8 @@ xbias ibias nbias pbias pd_hv pd_hv_b avdd avss bias
 
 * WIRE LOADS
 * Estimated for a floorplan of about 300 um x 250 um with the DDA and window side by side.
+* They stand for the wires between blocks, which no layout draws yet; each drawn block's
+* extraction holds its own wires.
 xw_vcd vcd avss cparasitic c=20f
 xw_v1d v1d avss cparasitic c=30f
 xw_v2d v2d avss cparasitic c=30f
@@ -35,5 +37,7 @@ xw_hi hi_hv avss cparasitic c=20f
 xw_lo lo_hv avss cparasitic c=20f
 xw_pd pd_hv avss cparasitic c=60f
 xw_pd_b pd_hv_b avss cparasitic c=60f
+xw_nbias nbias avss cparasitic c=50f
+xw_pbias pbias avdd cparasitic c=50f
 
 .ends checker_core
