@@ -51,12 +51,18 @@ pending:
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature, process and
-# passive ranges, outside CI. Its figures are recorded in doc/crossings.rst.
-CROSSING_BENCHES := static rise step pulse function dda_loop bias_startup fdta_step tracking
+# passive ranges, outside CI, and each drawn block's own row there. Its figures are recorded
+# in doc/crossings.rst.
+CROSSING_BENCHES := static rise step pulse function dda_loop open_loop bias_startup fdta_step tracking settle wake
 CROSSING_CORNERS := ss_hot_3v0,ff_hot_3v0,ff_cold_3v0,sf_3v3,fs_3v3,fs_cold_3v0,sf_hot_3v6,ss_bcs_cold_3v0,ff_wcs_hot_3v6
+DRAWN := divider:divider_delay window:window_delay bias:bias_settle lshift_dn:lshift_dn_delay lshift_up:lshift_up_delay
 
 crossings: build
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
+	@for pair in $(DRAWN); do \
+	  block=$${pair%%:*}; \
+	  signoff sim signoff/crossings/$$block.toml $${pair#*:} --corner $(CROSSING_CORNERS) --out $(BUILD)/crossings-$$block || exit 1; \
+	done
 
 # LAYOUT
 # Each script in layout/ draws one block in Magic, sourcing layout/geometry.tcl, and writes
