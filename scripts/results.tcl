@@ -2,10 +2,12 @@
 #
 #   tclsh scripts/results.tcl build/signoff/checker "RUN"
 #
-# RUN names the run in the text above the tables. The tables are rewritten between their
-# marker lines in README.md and doc/datasheet.rst, and nothing else in either file changes.
+# RUN names the run in the text above the tables. The drawn blocks' configurations are read
+# from the folders beside RUN_FOLDER (build/signoff/BLOCK). The tables are rewritten between
+# their marker lines in README.md and doc/datasheet.rst, and nothing else in either file changes.
 
 package require csv
+package require json
 
 namespace eval results {
   variable corners {tt slow_cold fast_hot}
@@ -166,6 +168,103 @@ proc results::rst {rows values status pending} {
   return [join $lines \n]
 }
 
+# DRAWN BLOCKS
+# Each drawn block's own configuration, signoff/BLOCK.toml, run into a folder beside the
+# checker's: its area from report.json and its one row from values.csv and table.md.
+proc results::drawn {run_dir} {
+  set blocks {}
+  foreach path [lsort [glob -nocomplain signoff/*.toml]] {
+    set block [file rootname [file tail $path]]
+    if {$block eq "checker" || [string match *.limits $block]} continue
+    set folder [file join [file dirname $run_dir] $block]
+    set fd [open [file join $folder report.json]]
+    set report [json::json2dict [read $fd]]
+    close $fd
+    set figures [dict get $report figures]
+    if {![dict exists $figures $block.area_um2]} {
+      error "$folder/report.json has no area for $block"
+    }
+    set rows [lmap row [rows $path] {
+      if {[dict exists $row name]} { set row } else continue
+    }]
+    if {[llength $rows] != 1} {
+      error "$path holds [llength $rows] rows, not one"
+    }
+    lappend blocks [dict create block $block area [dict get $figures $block.area_um2] row [lindex $rows 0] \
+        values [values [file join $folder spec values.csv]] status [status [file join $folder spec table.md]] \
+        verdict [dict get $report verdict]]
+  }
+  if {![llength $blocks]} {
+    error "no drawn block's configuration in signoff/"
+  }
+  return $blocks
+}
+
+# Instances of each block in the core, for its total area.
+proc results::instances {path block} {
+  set fd [open $path]
+  set text [read $fd]
+  close $fd
+  set count 0
+  foreach line [split $text \n] {
+    set words [lmap word [regexp -all -inline {\S+} $line] {
+      if {[string first = $word] >= 0} break
+      set word
+    }]
+    if {[string match -nocase x* [lindex $words 0]] && [lindex $words end] eq $block} { incr count }
+  }
+  return $count
+}
+
+proc results::drawn_rows {blocks} {
+  variable corners
+  set rows {}
+  set total 0.0
+  foreach entry $blocks {
+    dict with entry {
+      set name [dict get $row name]
+      set cells [lmap corner $corners {
+        cell $row [expr {[dict exists $values $name,$corner] ? [dict get $values $name,$corner] : ""}]
+      }]
+      set count [instances design/checker_core.spice $block]
+      set total [expr {$total + $count * $area}]
+      lappend rows [list $block [format %.0f $area] $count $name [limit $row] {*}$cells \
+          [verdict $row $status {}] [lindex [split $verdict] 0]]
+    }
+  }
+  return [list $rows $total]
+}
+
+proc results::drawn_markdown {blocks} {
+  variable corners
+  lassign [drawn_rows $blocks] rows total
+  set lines [list "| Block | Area (um2) | In the core | Row | Limit | [join $corners { | }] | Status | Verdict |" \
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+  foreach row $rows { lappend lines "| [join $row { | }] |" }
+  lappend lines "" "Drawn area in the core, each block times its instances: [format %.0f $total] um2."
+  return [join $lines \n]
+}
+
+proc results::drawn_rst {blocks} {
+  variable corners
+  lassign [drawn_rows $blocks] rows total
+  set lines [list ".. list-table::" "   :header-rows: 1" ""]
+  set first "   * - "
+  foreach heading [list Block "Area (µm²)" "In the core" Row Limit {*}$corners Status Verdict] {
+    lappend lines "$first$heading"
+    set first "     - "
+  }
+  foreach row $rows {
+    set first "   * - "
+    foreach text $row {
+      lappend lines [string trimright "$first$text"]
+      set first "     - "
+    }
+  }
+  lappend lines "" "Drawn area in the core, each block times its instances: [format %.0f $total] µm²."
+  return [join $lines \n]
+}
+
 # Replaces the lines between the two marker lines; a file without both markers is an error.
 proc results::splice {path marker_begin marker_end tables} {
   set fd [open $path]
@@ -197,12 +296,15 @@ proc results::main {argv} {
 
   set text "Figures from $run.\n\nRows of the specification:\n\n"
   append text [markdown $spec $values $status $pending] "\n\nRows of the project's own configuration:\n\n"
-  append text [markdown $own $values $status $pending] \n
+  append text [markdown $own $values $status $pending] "\n\nDrawn blocks, each judged after extraction in its own configuration:\n\n"
+  set blocks [drawn $run_dir]
+  append text [drawn_markdown $blocks] \n
   splice README.md "<!-- $begin -->" "<!-- $end -->" $text
 
   set text "\nFigures from $run.\n\nRows of the specification:\n\n"
   append text [rst $spec $values $status $pending] "\n\nRows of the project's own configuration:\n\n"
-  append text [rst $own $values $status $pending] \n\n
+  append text [rst $own $values $status $pending] "\n\nDrawn blocks, each judged after extraction in its own configuration:\n\n"
+  append text [drawn_rst $blocks] \n\n
   splice doc/datasheet.rst ".. $begin" ".. $end" $text
 }
 
