@@ -1,7 +1,7 @@
 Crossings of the ranges
 =======================
 
-The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. Each block's shortest bench was also run once at the crossings of the ranges, where the pairing differs. ``make crossings`` runs them through ``signoff/crossings/crossings.toml``, which takes the project's configuration and adds the corners below. It is not part of ``make test``.
+The locked corners pair slow devices with cold and low supply, and fast devices with hot and high supply. Each block's shortest bench was also run once at the crossings of the ranges, where the pairing differs. ``make crossings`` runs them through ``signoff/crossings/crossings.toml``, which takes the project's configuration and adds the corners below (``signoff/crossings/corners.toml``), and runs each drawn block's own row through the same corners. It is not part of ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The locked corners pair slow devices with cold and low supply, and fast devices 
 Results
 -------
 
-The figures come from ``make crossings`` on the circuit of commit d1f41ba (the run was made on the working tree just before that commit, whose design files and layout script are the same), with the drawn DDA extracted and the other blocks as schematics, and no mismatch. bias_startup failed in that run, because its hand-written list of DDA devices did not exist in the extraction. The bench now takes its list from the netlist, and its figures come from a second run, ``signoff sim signoff/crossings/crossings.toml bias_startup --corner`` with the nine corners. The static thresholds are the nominal ones printed by the static bench, since its rows take mismatch samples.
+The figures come from ``make crossings`` on commit 25981e1, with the DDA, divider, window, bias and level shifters extracted, the FDTA and the rectifier as schematics, and no mismatch. The static thresholds are the nominal ones printed by the static bench, since its rows take mismatch samples. "dda_pm at vo" is the own row dda_open_pm, the loop opened where both of its paths pass. Settling is the slowest block output of ``bench/settle.sp`` against the own row wake_settle (766 ns), and wake is the first valid decision after en with the count of 23 cycles.
 
 .. list-table::
    :header-rows: 1
@@ -70,84 +70,170 @@ The figures come from ``make crossings`` on the circuit of commit d1f41ba (the r
      - rise hi / lo (mV)
      - step up / down, worst (ns)
      - tracking (ns)
-     - dda_pm, lowest (°)
+     - dda_pm at fb / at vo, lowest (°)
      - GBW at 3.0 V, 125 °C (MHz)
      - bias_startup (ns)
+     - settling, slowest (ns)
+     - wake (ns)
    * - ss_hot_3v0
      - 50.5 / 49.2
      - 50.8 / 46.9
-     - 170.2 / 202.2
-     - 42.9
-     - 95.9
-     - 30.2
-     - 293.5
+     - 169.0 / 194.5
+     - 42.8
+     - 96.1 / 104.9
+     - 30.1
+     - 313.0
+     - 625
+     - 965.8
    * - ff_hot_3v0
      - 49.6 / 48.4
      - 50.0 / 46.1
-     - 138.2 / 166.1
-     - 42.4
-     - 84.7
-     - 37.5
-     - 274.2
+     - 136.0 / 157.6
+     - 42.3
+     - 85.1 / 96.6
+     - 37.4
+     - 291.9
+     - 497
+     - 965.5
    * - ff_cold_3v0
-     - 48.3 / 48.7
-     - 47.0 / 47.5
-     - 110.4 / 161.6
-     - 31.2
-     - 91.7
-     - 37.5
-     - 259.5
+     - 47.8 / 48.6
+     - 47.5 / 47.5
+     - 109.4 / 154.5
+     - 31.4
+     - 92.0 / 102.7
+     - 37.4
+     - 276.6
+     - 620
+     - 965.5
    * - sf_3v3
      - 50.3 / 49.9
      - 50.6 / 47.2
-     - 150.1 / 185.3
-     - 35.6
-     - 95.1
-     - 33.3
-     - 278.8
+     - 147.6 / 176.4
+     - 35.7
+     - 95.3 / 105.0
+     - 33.2
+     - 294.6
+     - 621
+     - 965.6
    * - fs_3v3
      - 47.9 / 47.5
      - 47.7 / 45.3
-     - 139.3 / 169.6
+     - 137.2 / 162.1
      - 35.1
-     - 94.9
-     - 33.7
-     - 327.5
+     - 95.0 / 104.8
+     - 33.6
+     - 329.8
+     - 629
+     - 965.7
    * - fs_cold_3v0
      - 47.0 / 47.9
      - 46.2 / 46.7
-     - 119.5 / 169.0
-     - 31.5
-     - 97.6
-     - 33.7
-     - 315.6
+     - 119.0 / 163.2
+     - 31.7
+     - 97.3 / 107.1
+     - 33.6
+     - 284.5
+     - 686
+     - 965.9
    * - sf_hot_3v6
      - 52.2 / 51.0
      - 53.0 / 47.7
-     - 185.6 / 202.0
-     - 42.5
-     - 90.9
-     - 33.3
-     - 289.5
+     - 181.2 / 190.8
+     - 42.4
+     - 91.3 / 101.8
+     - 33.2
+     - 307.9
+     - 575
+     - 965.7
    * - ss_bcs_cold_3v0
-     - 48.3 / 48.7
+     - 48.3 / 48.6
      - 47.5 / 48.0
-     - 106.5 / 159.8
-     - 31.0
-     - 91.6
-     - 36.2
-     - 331.0
+     - 106.8 / 154.6
+     - 31.3
+     - 91.7 / 102.5
+     - 36.1
+     - 291.3
+     - 712
+     - 965.6
    * - ff_wcs_hot_3v6
      - 51.0 / 49.7
      - 50.8 / 46.4
-     - 199.8 / 208.6
-     - 42.8
-     - 96.7
+     - 194.2 / 197.4
+     - 42.7
+     - 96.9 / 105.6
      - 31.3
-     - 277.3
+     - 293.0
+     - 580
+     - 965.9
 
-At every crossing the pulse was flagged in all four cases (v1 and v2, both signs), function and function_wide made no wrong decision, and the FDTA's output currents overshot their steps by under 0.006 %. No run printed the resistor model's vmax warning (see F3 in the design review).
+.. list-table::
+   :header-rows: 1
 
-The step is slowest at the hot corners with wcs passives and with ss at 3.0 V, as the plan expected. That end is kept as the rows step_up_hot_3v0 and step_down_hot_3v0, which run the step bench at 3.0 V and 125 °C at each locked corner, and dda_gbw, which holds the DDA's GBW there. Nothing else missed a row at a crossing, so no other case is kept.
+   * - Corner
+     - divider_delay (ns)
+     - window_delay (ns)
+     - bias_settle (ns)
+     - lshift_dn_delay (ns)
+     - lshift_up_delay (ns)
+   * - ss_hot_3v0
+     - 15.3
+     - 56.3
+     - 255.3
+     - 1.53
+     - 6.15
+   * - ff_hot_3v0
+     - 12.5
+     - 63.5
+     - 235.4
+     - 0.88
+     - 5.01
+   * - ff_cold_3v0
+     - 12.6
+     - 53.8
+     - 228.6
+     - 0.94
+     - 3.26
+   * - sf_3v3
+     - 13.7
+     - 61.4
+     - 244.1
+     - 0.88
+     - 3.83
+   * - fs_3v3
+     - 13.9
+     - 61.0
+     - 234.5
+     - 0.99
+     - 3.88
+   * - fs_cold_3v0
+     - 14.1
+     - 51.6
+     - 236.7
+     - 1.50
+     - 3.66
+   * - sf_hot_3v6
+     - 13.7
+     - 83.1
+     - 249.0
+     - 0.74
+     - 4.40
+   * - ss_bcs_cold_3v0
+     - 12.3
+     - 52.8
+     - 247.3
+     - 1.82
+     - 4.08
+   * - ff_wcs_hot_3v6
+     - 15.5
+     - 86.7
+     - 235.2
+     - 0.69
+     - 4.03
 
-Not run at the crossings: the mismatch samples of static, the sines, wake, the supply currents and near_trip. near_trip was run at ff_hot_3v0 with the schematic DDA before the DDA was drawn, and gave 82.7° at its lowest.
+The second table holds each drawn block's own row, from its configuration with the crossing corners (``signoff/crossings/BLOCK.toml``), on the block's extraction.
+
+At every crossing the pulse was flagged in all four cases (v1 and v2, both signs), function and function_wide made no wrong decision, no alarm came before ready (wake_quiet), none came from ready on with vc at 0 or at ±0.8·Vth (wake_inside and wake_inside_edges), the opened loop kept at least 46.4 dB of DC gain, and the FDTA's output currents overshot their steps by under 0.006 %. No run log holds the resistor model's vmax warning (see F3 in the design review).
+
+The step is slowest at the hot corners with wcs passives and with ss at 3.0 V, as the plan expected. That end is kept as the rows step_up_hot_3v0 and step_down_hot_3v0, which run the step bench at 3.0 V and 125 °C at each locked corner, and dda_gbw, which holds the DDA's GBW there. The slowest settling, 712 ns at ss_bcs_cold_3v0, is under the wake_settle row's 766 ns. Nothing missed a row at a crossing, so no case is kept beyond these.
+
+Not run at the crossings: the mismatch samples of static, the sines, the supply currents, near_trip and the model bench.
