@@ -141,3 +141,36 @@ Datasheet decks
 
 The first ``bench/plane.sp`` measured the upper edge, ran the sweep for the lower one and then printed both, and the upper measures were gone, since each dc analysis opens a new plot. It now keeps them in variables before the second sweep, as ``bench/rise.sp`` does. The loop-gain files were first written as ``loop_tap_g$tap.txt``, which ngspice reads as the variable ``tap.txt``, so all three taps went to one file named ``loop_tap_g``. The name is now ``loop_tap_g{$tap}.txt``.
 
+
+Loop margin read at fb and at vo
+--------------------------------
+
+``bench/dda_loop.sp`` breaks the loop at fb, where the positive path through vrep stays closed, so its reading starts at −180° with 19 to 34 dB of gain. ``bench/open_loop.sp`` opens the loop at vo instead (``scripts/open_loop.tcl`` moves the string's top unit and the lead capacitor off vo in the netlist in hand, and the Miller capacitor stays on the output stage). There both paths open, the gain at DC is 47 to 61 dB, and the phase starts at −90°. In ``signoff sim signoff/checker.toml open_loop dda_loop`` at tt, slow_cold and fast_hot (only the DDA extracted, before the other blocks were drawn) the margin at vo was 97.6° to 120.0° and at fb 85.0° to 117.4°. The two differ by up to 11°, most on tap_g8, and fb always reads lower.
+
+* Cause: with fb opened, the return ratio is T_fb = A·(g + (1 − g)·ε)/(1 − A·ε), where A is the DDA's gain, g the tap's fraction of the string and ε the fraction of the string's signal that reaches vrep through the replica's output resistance and the string's capacitance. A probe of the opened netlist at tt gave ε of 0.7 % to 1.7 % at 1 kHz and 1.2 % to 6.6 % at 1 MHz, with about 220° to 234° of phase. At DC, A·ε is large and T_fb tends to −g/ε, which is the 19 to 34 dB and the −180° start. Near the crossover A·ε is a few tenths on tap_g8, where g is smallest, so the fb reading lies 3 to 4 dB above the vo reading there and 14° to 22° lower in phase, and its crossover moves from 2.9 to 4.9 MHz at tt. On tap_g2 the two crossovers differ by 6 %.
+* Both readings are kept. dda_pm stays at fb, the lower of the two, and the own rows dda_open_gain, dda_open_crossover and dda_open_pm read the loop at vo, which the datasheet's loop figure now shows.
+
+Wake count from the blocks' settling
+------------------------------------
+
+The sequencer waited 36 cycles (1.44 µs) while the bias settled in about 0.35 µs. ``bench/settle.sp`` releases pd_b on three cores at vd = 0, 0.4 and 0.8 V and takes the last time that each block's output leaves a band of about 1 mV at the pins: nbias and pbias, vw − vrep, the FDTA's four outputs, vc_hi, vc_lo, vc0 and vrep. In ``signoff sim signoff/crossings/crossings.toml settle`` at the three corners and the nine crossings (only the DDA extracted) the slowest was 717 ns at slow_cold, the FDTA's outputs and vc_lo together, and 515 to 688 ns elsewhere. The bias took 237 to 271 ns.
+
+* The count is 23 cycles (920 ns), 1.28 times the slowest settling. The own row wake_settle holds the settling to 766 ns, so that the count keeps a margin of 1.2 at every corner.
+* The wake is now about 0.97 µs, and the wake bench adds four enables with vc at +0.8·Vth and −0.8·Vth at vd = 0 and 0.4 V, whose alarms are counted from ready on (own row wake_inside_edges). In ``signoff sim signoff/checker.toml wake`` at the three corners (only the DDA extracted) those cases sat at 0.79 to 0.82 of the law's half-width at the pins and gave no alarm.
+
+Drawing the window, divider, bias and level shifters
+----------------------------------------------------
+
+Each block is drawn by its own script with the procedures of ``layout/geometry.tcl``. The failures met, each found by ``signoff extract`` or ``signoff run`` on the block's own configuration, were these.
+
+* Window, LVS: every inverter pMOS source was open. The generator's Metal2 on a 24 µm strip stops 0.135 µm short of the diffusion's end, and the stubs started 0.1 µm in. They now start 0.3 µm in. ``unit_row`` in ``layout/geometry.tcl`` keeps the 0.1 µm, which suits the DDA's devices and may not suit other tall ones.
+* Window, DRC: 38 M1.b errors where the Metal1 joining each pMOS source to its well tap came within 0.12 µm of the gate pad, and two M2.d errors on the pMOS dummies' gate pads (0.142 µm² against 0.144). The join now stops 0.3 µm short of the pad, and the pads are longer.
+* Bias, LVS: the bias diode and its mirror came out at 40 µm against 20 µm, because the row loop was copied from the DDA's, which places four devices. It was rewritten for two.
+* Down shifter, LVS: the thin-oxide inverter's source and drain were open, since the generator's Metal2 on a thin strip ends 0.035 µm short of the stubs. Metal2 now runs from the strip's middle to its far end, and only away from the gate pad, after a first version gave eight M2.b errors.
+* Up shifter: a procedure named ``units`` shadowed Magic's command, as in the DDA, and the generators made empty cells; a script variable named ``top`` overwrote the cell name that ``layout/geometry.tcl`` keeps. Both were renamed. The kit's 0.5 µm thin nMOS cell has its gate via's Metal2 0.12 µm from the strips (four M2.b errors), so that device is generated without the gate via, which the script draws 0.3 µm further out. The avdd well stood 0.58 µm from the avss ring's thick-oxide p+ (NW.f1, 0.62 µm), and was moved up.
+* The level shifters keep dvss apart from avss on the substrate: Magic's digisub layer, with the kit's DigiSub (60/0) over the same area, makes the thin devices' bodies a node of their own. The whole down shifter lies over dvss, with avdd and avss passing over it on Metal2, and in the up shifter only the thin inverter does. ``signoff run`` on each configuration then matched with the thin nMOS body on dvss.
+
+Extracted window faster than its schematic
+------------------------------------------
+
+``signoff run signoff/window.toml`` gives the window's decision delay as 86.6 ns at fast_hot on the extraction, against 97.6 ns on the schematic (``--schematic``). signoff simulates extracted devices with the kit's pre_layout=0, which drops the model's estimates of gate overlap (lov 10 nm shorter) and of the fringe to the contacts (cfrw), since the post-layout netlist is meant to carry them. Magic's "c" extraction does not add them back at the device. In a probe outside the project, the extracted devices with pre_layout=1 and no wiring gave 97.6 ns again, and the whole extraction with pre_layout=1 gave 108.7 ns, over the row's 100 ns. The row is judged as signoff and the kit define the post-layout netlist, and the schematic's 97.6 ns is the figure that keeps the gate-overlap estimate.
