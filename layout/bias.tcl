@@ -139,14 +139,8 @@ proc draw_pmos {left bottom} {
     unit_row [mos_cell sg13_hv_pmos $w $l 1 -1] diode_ $w $l $y0 -1 $entries $gates $channel
 
     # Diode: the gate track joins the pbias channel track on the left
-    set x [expr {$x0 - $l / 2.0 - 1.4}]
-    set low [lindex [dict get $gates pbias] 1]
-    set high [lindex [dict get $channel pbias] 1]
-    vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}] 0.2
-    via 2 $x $low 0
-    via 2 $x $high 0
-    reach pmos_gate_pbias $x
-    reach pmos_pbias $x
+    join_tracks [expr {$x0 - $l / 2.0 - 1.4}] pmos_gate_pbias [lindex [dict get $gates pbias] 1] \
+        pmos_pbias [lindex [dict get $channel pbias] 1]
 
     # Clamps, their tops level with the diode's
     set x [expr {$x0 + ($count - 1) * $pitch + $l / 2.0 + 2.0}]

@@ -77,13 +77,8 @@ proc draw_pairs {left bottom} {
     # Gate tracks of the two rows meet on the left.
     foreach net {vcd vref vrep fb} k {0 1 2 3.5} {
         set x [expr {$x0 - 3.0 - 0.8 * $k}]
-        set low [lindex [dict get $gates_low $net] 1]
-        set high [lindex [dict get $gates_high $net] 1]
-        vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}] 0.2
-        via 2 $x $low 0
-        via 2 $x $high 0
-        reach pairs_low_$net $x
-        reach pairs_high_$net $x
+        join_tracks $x pairs_low_$net [lindex [dict get $gates_low $net] 1] \
+            pairs_high_$net [lindex [dict get $gates_high $net] 1]
         set pairs(join,$net) $x
     }
 
@@ -148,14 +143,8 @@ proc draw_mirror {left bottom} {
     unit_row [mos_cell sg13_hv_pmos $clamp_w $clamp_l 1 -1] clamp_ $clamp_w $clamp_l $y0 -1 $clamps $gates $channel
 
     # The gate track joins the drain track on the left
-    set x [expr {$x0 - $l / 2.0 - 1.2}]
-    set low [lindex [dict get $gates nd] 1]
-    set high [lindex [dict get $channel nd] 1]
-    vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}] 0.2
-    via 2 $x $low 0
-    via 2 $x $high 0
-    reach mirror_gate_nd $x
-    reach mirror_nd $x
+    join_tracks [expr {$x0 - $l / 2.0 - 1.2}] mirror_gate_nd [lindex [dict get $gates nd] 1] \
+        mirror_nd [lindex [dict get $channel nd] 1]
 
     # Well ring, with the dummies' plates run down to it
     set right [expr {$first + $clamp_l + 1.6 + $clamp_l / 2.0 + 2.0}]

@@ -156,13 +156,16 @@ proc stub {track x y1 y2} {
 }
 
 # GUARD RINGS
-proc ring {x1 y1 x2 y2 kind} {
+# Thick-oxide diffusion by default; thin rings go round the devices outside the
+# thick-oxide marker.
+proc ring {x1 y1 x2 y2 kind {oxide thick}} {
+    set prefix [expr {$oxide eq "thin" ? "" : "hv"}]
     if {$kind eq "p"} {
-        set diffusion hvpsd
-        set contact hvpsc
+        set diffusion ${prefix}psd
+        set contact ${prefix}psc
     } else {
-        set diffusion hvnsd
-        set contact hvnsc
+        set diffusion ${prefix}nsd
+        set contact ${prefix}nsc
         rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
     }
     foreach layer [list $diffusion m1] {
@@ -175,6 +178,15 @@ proc ring {x1 y1 x2 y2 kind} {
     rect $contact [expr {$x1 + 0.17}] [expr {$y2 - 0.33}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x1 + 0.33}] [expr {$y2 - 0.17}]
     rect $contact [expr {$x2 - 0.33}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+}
+
+# An M2 jog at x from a lower track up to a higher one, as for a diode's gate and drain.
+proc join_tracks {x low_track low high_track high} {
+    vwire m2 $x [expr {$low - 0.15}] [expr {$high + 0.15}] 0.2
+    via 2 $x $low 0
+    via 2 $x $high 0
+    reach $low_track $x
+    reach $high_track $x
 }
 
 # UNIT ROWS
@@ -264,10 +276,11 @@ proc enclose {x0 x_last length y0 w kind device} {
     return [list $x0 $y1 $x2 $y2]
 }
 
-# EXTBLOCK
-# Magic leaves EXTBlock (111/0) out of the GDS that it writes for rppd. The script writes a
-# GDS cell with one EXTBlock box over each resistor group, and Magic reads it back as a
-# read-only cell, which it then streams out unchanged.
+# MARKER CELLS
+# Magic leaves some kit layers out of the GDS that it writes: EXTBlock (111/0) over rppd, and
+# DigiSub (60/0), on which the kit's KLayout LVS splits the substrate. The script writes a GDS
+# cell of boxes on such a layer, and Magic reads it back as a read-only cell, which it then
+# streams out unchanged.
 proc gds_record {type data} {
     if {[string length $data] % 2} {
         append data "\0"
@@ -275,27 +288,38 @@ proc gds_record {type data} {
     return [binary format SH4 [expr {[string length $data] + 4}] $type]$data
 }
 
-proc write_extblock {path name boxes} {
+proc marker_cell {name layer boxes} {
+    global top
     set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
     set data [gds_record 0002 [binary format S 600]]
     append data [gds_record 0102 $stamp]
-    append data [gds_record 0206 extblock]
+    append data [gds_record 0206 $name]
     append data [gds_record 0305 [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a53]]
     append data [gds_record 0502 $stamp]
-    append data [gds_record 0606 $name]
+    append data [gds_record 0606 ${top}_$name]
     foreach box $boxes {
         lassign [lmap value $box {expr {round($value * 200) * 5}}] x1 y1 x2 y2
         append data [gds_record 0800 ""]
-        append data [gds_record 0D02 [binary format S 111]]
+        append data [gds_record 0D02 [binary format S $layer]]
         append data [gds_record 0E02 [binary format S 0]]
         append data [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
         append data [gds_record 1100 ""]
     }
     append data [gds_record 0700 ""]
     append data [gds_record 0400 ""]
-    set file [open $path wb]
+    set file [open ${top}_$name.gds wb]
     puts -nonewline $file $data
     close $file
+    gds readonly true
+    gds read ${top}_$name.gds
+    load $top
+    place ${top}_$name $name 0 0
+}
+
+# The thin devices' own substrate: Magic's digisub, with DigiSub over the same box.
+proc digital_substrate {x1 y1 x2 y2} {
+    rect digisub $x1 $y1 $x2 $y2
+    marker_cell digisub 60 [list [list $x1 $y1 $x2 $y2]]
 }
 
 # ROUTING
@@ -345,11 +369,7 @@ proc riser {x y1 y2} {
 proc finish {} {
     global top extblock
     if {[llength $extblock]} {
-        write_extblock ${top}_extblock.gds ${top}_extblock $extblock
-        gds readonly true
-        gds read ${top}_extblock.gds
-        load $top
-        place ${top}_extblock extblock 0 0
+        marker_cell extblock 111 $extblock
     }
     select top cell
     writeall force

@@ -12,28 +12,6 @@ sizes {
 
 begin lshift_dn
 
-# Guard ring of thin-oxide diffusion, for the devices outside the thick-oxide marker.
-proc thin_ring {x1 y1 x2 y2 kind} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-        rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
-    }
-    foreach layer [list $diffusion m1] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + 0.5}]
-        rect $layer $x1 [expr {$y2 - 0.5}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + 0.5}] $y2
-        rect $layer [expr {$x2 - 0.5}] $y1 $x2 $y2
-    }
-    rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y1 + 0.33}]
-    rect $contact [expr {$x1 + 0.17}] [expr {$y2 - 0.33}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-    rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x1 + 0.33}] [expr {$y2 - 0.17}]
-    rect $contact [expr {$x2 - 0.33}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-}
-
 # The generator's contacts on a thin-oxide strip stop short of the stubs' ends, so Metal2
 # is run from the strip's middle to the end away from the gate contact.
 proc strips {x y w l side} {
@@ -50,7 +28,7 @@ proc strips {x y w l side} {
 # the side given.
 proc inverter {name nmos pmos x y_n y_p gap input output low high thin side} {
     global rows
-    set draw_ring [expr {$thin ? "thin_ring" : "ring"}]
+    set oxide [expr {$thin ? "thin" : "thick"}]
     set gate [dict create $input [list ${name}_$input $gap]]
     set x1 [expr {$x - 2.0}]
     set x2 [expr {$x + 2.0}]
@@ -64,7 +42,7 @@ proc inverter {name nmos pmos x y_n y_p gap input output low high thin side} {
         [list [list $x $output $input $low]] $gate $channel
     strips $x $y_n $w $l 1
     set bottom [expr {$y_n - $w / 2.0 - 2.8}]
-    $draw_ring $x1 $bottom $x2 [expr {$y_n + $w / 2.0 + 1.6}] p
+    ring $x1 $bottom $x2 [expr {$y_n + $w / 2.0 + 1.6}] p $oxide
     reach ${name}_$low $stack_x
     stack 1 3 $stack_x [lindex [dict get $channel $low] 1]
 
@@ -76,40 +54,11 @@ proc inverter {name nmos pmos x y_n y_p gap input output low high thin side} {
         [list [list $x $output $input $high]] $gate $channel
     strips $x $y_p $w $l -1
     set top [expr {$y_p + $w / 2.0 + 2.8}]
-    $draw_ring $x1 [expr {$y_p - $w / 2.0 - 1.6}] $x2 $top n
+    ring $x1 [expr {$y_p - $w / 2.0 - 1.6}] $x2 $top n $oxide
     reach ${name}_$high $stack_x
     stack 1 3 $stack_x [lindex [dict get $channel $high] 1]
 
     set rows($name) [list $x1 $bottom $x2 $top]
-}
-
-# The kit's KLayout LVS splits the substrate on DigiSub (60/0), while Magic writes digisub as
-# DigiBnd (16/0), so the same box also goes in as a read-only GDS cell on 60/0.
-proc digital_substrate {x1 y1 x2 y2} {
-    global top
-    rect digisub $x1 $y1 $x2 $y2
-    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set data [gds_record 0002 [binary format S 600]]
-    append data [gds_record 0102 $stamp]
-    append data [gds_record 0206 digisub]
-    append data [gds_record 0305 [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a53]]
-    append data [gds_record 0502 $stamp]
-    append data [gds_record 0606 ${top}_digisub]
-    lassign [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200) * 5}}] x1 y1 x2 y2
-    append data [gds_record 0800 ""]
-    append data [gds_record 0D02 [binary format S 60]]
-    append data [gds_record 0E02 [binary format S 0]]
-    append data [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
-    append data [gds_record 1100 ""]
-    append data [gds_record 0700 ""]
-    append data [gds_record 0400 ""]
-    set file [open ${top}_digisub.gds wb]
-    puts -nonewline $file $data
-    close $file
-    gds readonly true
-    gds read ${top}_digisub.gds
-    load $top
-    place ${top}_digisub digisub 0 0
 }
 
 # FLOORPLAN

@@ -17,28 +17,6 @@ sizes {
 
 begin lshift_up
 
-# Guard ring of thin-oxide diffusion, for the devices outside the thick-oxide marker.
-proc thin_ring {x1 y1 x2 y2 kind} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-        rect nwell [expr {$x1 - 0.62}] [expr {$y1 - 0.62}] [expr {$x2 + 0.62}] [expr {$y2 + 0.62}]
-    }
-    foreach layer [list $diffusion m1] {
-        rect $layer $x1 $y1 $x2 [expr {$y1 + 0.5}]
-        rect $layer $x1 [expr {$y2 - 0.5}] $x2 $y2
-        rect $layer $x1 $y1 [expr {$x1 + 0.5}] $y2
-        rect $layer [expr {$x2 - 0.5}] $y1 $x2 $y2
-    }
-    rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y1 + 0.33}]
-    rect $contact [expr {$x1 + 0.17}] [expr {$y2 - 0.33}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-    rect $contact [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x1 + 0.33}] [expr {$y2 - 0.17}]
-    rect $contact [expr {$x2 - 0.33}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
-}
-
 # UNITS
 # A device cut into count units, each with its channel-side edge on edge, so that a row of
 # different widths shares its channel tracks. The generator's contacts on a narrow strip stop
@@ -68,35 +46,6 @@ proc device_units {name count xs edge side nets gates channels {lifted 0}} {
         }
         incr n
     }
-}
-
-# The kit's KLayout LVS splits the substrate on DigiSub (60/0), while Magic writes digisub as
-# DigiBnd (16/0), so the same box also goes in as a read-only GDS cell on 60/0.
-proc digital_substrate {x1 y1 x2 y2} {
-    global top
-    rect digisub $x1 $y1 $x2 $y2
-    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set data [gds_record 0002 [binary format S 600]]
-    append data [gds_record 0102 $stamp]
-    append data [gds_record 0206 digisub]
-    append data [gds_record 0305 [binary format H16H16 3e4189374bc6a7ef 3944b82fa09b5a53]]
-    append data [gds_record 0502 $stamp]
-    append data [gds_record 0606 ${top}_digisub]
-    lassign [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * 200) * 5}}] x1 y1 x2 y2
-    append data [gds_record 0800 ""]
-    append data [gds_record 0D02 [binary format S 60]]
-    append data [gds_record 0E02 [binary format S 0]]
-    append data [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
-    append data [gds_record 1100 ""]
-    append data [gds_record 0700 ""]
-    append data [gds_record 0400 ""]
-    set file [open ${top}_digisub.gds wb]
-    puts -nonewline $file $data
-    close $file
-    gds readonly true
-    gds read ${top}_digisub.gds
-    load $top
-    place ${top}_digisub digisub 0 0
 }
 
 # ROWS
@@ -129,8 +78,8 @@ device_units MN0 1 $x_lv $bottom_edge 1 {pd_lv pd_b dvss} $gates $lv_lower 1
 device_units MP0 1 $x_lv $top_edge -1 {pd_lv pd_b dvdd} $gates $lv_upper
 set lv_left [expr {$x_lv - 2.0}]
 set lv_right [expr {$x_lv + 2.0}]
-thin_ring $lv_left [expr {$bottom_edge - 2.8}] $lv_right [expr {$bottom_edge + 2.1}] p
-thin_ring $lv_left [expr {$top_edge - 2.6}] $lv_right [expr {$top_edge + 2.8}] n
+ring $lv_left [expr {$bottom_edge - 2.8}] $lv_right [expr {$bottom_edge + 2.1}] p thin
+ring $lv_left [expr {$top_edge - 2.6}] $lv_right [expr {$top_edge + 2.8}] n thin
 set x [expr {$lv_left + 0.25}]
 reach lv_dvss $x
 stack 1 3 $x $height(lv_dvss)

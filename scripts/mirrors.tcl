@@ -157,14 +157,7 @@ proc mirrors::main {deck_path core_path} {
   close $stream
 
   cd $::env(SIGNOFF_DIR)
-  if {[catch {exec ngspice -b $run 2>@1} output]} {
-    puts $output
-    error "ngspice failed on $run"
-  }
-  puts $output
-  if {[regexp -line {^Error} $output]} {
-    error "ngspice reported an error on $run"
-  }
+  set output [files::ngspice $run]
   set figures [regexp -all -line {^t_settle_ns\s*=} $output]
   if {$figures != $devices} {
     error "$figures settling times for $devices devices"

@@ -135,14 +135,7 @@ proc open_loop::main {deck_path} {
   close $stream
 
   cd $::env(SIGNOFF_DIR)
-  if {[catch {exec ngspice -b $run 2>@1} output]} {
-    puts $output
-    error "ngspice failed on $run"
-  }
-  puts $output
-  if {[regexp -line {^Error} $output]} {
-    error "ngspice reported an error on $run"
-  }
+  set output [files::ngspice $run]
   set margins [regexp -all -line {^phase_margin_deg\s*=} $output]
   if {$margins != 9} {
     error "$margins phase margins, not 9 (three taps at vc = 0 and at each trip)"
