@@ -155,7 +155,7 @@ Wake count from the blocks' settling
 
 The sequencer waited 36 cycles (1.44 µs) while the bias settled in about 0.35 µs. ``bench/settle.sp`` releases pd_b on three cores at vd = 0, 0.4 and 0.8 V and takes the last time that each block's output leaves a band of about 1 mV at the pins: nbias and pbias, vw − vrep, the FDTA's four outputs, vc_hi, vc_lo, vc0 and vrep. In ``signoff sim signoff/crossings/crossings.toml settle`` at the three corners and the nine crossings (only the DDA extracted) the slowest was 717 ns at slow_cold, the FDTA's outputs and vc_lo together, and 515 to 688 ns elsewhere. The bias took 237 to 271 ns.
 
-* The count is 23 cycles (920 ns), 1.28 times the slowest settling. The own row wake_settle holds the settling to 766 ns, so that the count keeps a margin of 1.2 at every corner.
+* The count is 23 cycles (920 ns), 1.28 times the slowest settling. The own row wake_settle holds the settling to 766 ns, so that the count keeps a margin of 1.2 at every corner. With the window, divider, bias and shifters extracted, ``.ci/run`` on commit 376777e gave 624.3 / 744.3 / 533.6 ns, a margin of 1.24 at slow_cold, and ``make crossings`` gave 712 ns at worst.
 * The wake is now about 0.97 µs, and the wake bench adds four enables with vc at +0.8·Vth and −0.8·Vth at vd = 0 and 0.4 V, whose alarms are counted from ready on (own row wake_inside_edges). In ``signoff sim signoff/checker.toml wake`` at the three corners (only the DDA extracted) those cases sat at 0.79 to 0.82 of the law's half-width at the pins and gave no alarm.
 
 Drawing the window, divider, bias and level shifters
@@ -174,3 +174,11 @@ Extracted window faster than its schematic
 ------------------------------------------
 
 ``signoff run signoff/window.toml`` gives the window's decision delay as 86.6 ns at fast_hot on the extraction, against 97.6 ns on the schematic (``--schematic``). signoff simulates extracted devices with the kit's pre_layout=0, which drops the model's estimates of gate overlap (lov 10 nm shorter) and of the fringe to the contacts (cfrw), since the post-layout netlist is meant to carry them. Magic's "c" extraction does not add them back at the device. In a probe outside the project, the extracted devices with pre_layout=1 and no wiring gave 97.6 ns again, and the whole extraction with pre_layout=1 gave 108.7 ns, over the row's 100 ns. The row is judged as signoff and the kit define the post-layout netlist, and the schematic's 97.6 ns is the figure that keeps the gate-overlap estimate.
+
+Static sigma after the window was drawn
+---------------------------------------
+
+In ``.ci/run`` on commit 376777e, with the window extracted, the 30-sample sigma of the static threshold came out at 3.25 / 3.31 / 3.23 mV above and 2.89 / 2.98 / 2.76 mV below (tt / slow_cold / fast_hot), against 2.75 / 2.79 / 2.67 and 2.30 / 2.40 / 2.24 mV with the window as a schematic, so the stretch row static_hi_sigma printed missed.
+
+* Cause: sampling. The extraction gives the window other device instances than the schematic, so the fixed seeds draw a new set, and 30 samples estimate a sigma within about ±13 % (one standard error). ``signoff sim signoff/checker.toml static --corner tt --samples 300`` on the same commit gave 2.74 mV above and 2.75 mV below, under the 3 mV stretch, close to the 2.88 and 2.74 mV that 300 samples gave with the window as a schematic.
+* No change to the design. The 3σ rows static_hi and static_lo hold with 39.5 mV and 60.5 mV at their ends. The stretch row is listed in ``signoff/pending`` for as long as CI's 30 samples miss it.

@@ -240,3 +240,48 @@ Found while closing the corners
      - blocked bias_startup
      - ``scripts/mirrors.tcl`` runs the bench on every device of the netlist in hand whose gate is nbias or pbias, one for each output net, with short tests of its own.
      - CI: bias_startup 271.2 / 342.1 / 274.0 ns.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read netlist by netlist and run at its three corners with cases that it was never tuned on. Two findings needed work, and drawing four more blocks added the rows below them. Figures are from ``signoff run`` on each configuration in ``.ci/run`` on a clean clone of commit 376777e (2026-12-23), as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA and the rectifier as schematics, and from ``make crossings`` on commit 25981e1 (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and figure
+   * - R1
+     - The datasheet's loop figure broke the loop at fb, where pair B's vrep input still closes a positive loop through the replica and the string. The reading started at −180° with 19 to 34 dB of gain, which a reader takes for the DDA's loop gain.
+     - misled the datasheet's reader
+     - ``bench/open_loop.sp`` opens the loop at vo, where both paths pass, on every tap at vc = 0 and at each trip (``scripts/open_loop.tcl`` splits vo in the netlist in hand). The datasheet's figure is drawn from it, and dda_pm stays at fb. The two margins differ by up to 11°, fb reading lower; doc/design_notes.rst gives the reason.
+     - Own rows dda_open_gain 48.0 / 48.3 / 46.9 dB (at least 40), dda_open_crossover, the crossover times the tap's noise gain, 44.3 / 48.3 / 37.9 MHz (at least 9), and dda_open_pm 104.9 / 111.4 / 97.1° (at least 60), against dda_pm 95.2 / 101.7 / 85.4° at fb. Crossings: 96.6° and 46.4 dB at the lowest.
+   * - R2
+     - The sequencer waited 36 cycles (1.44 µs) while the analog path had settled well before, so half the wake was spent waiting on nothing.
+     - spent the wake margin
+     - ``bench/settle.sp`` takes each block's settling after pd release at vd = 0, 0.4 and 0.8 V. The slowest is the FDTA's outputs and vc_lo, about 0.7 µs when cold, so the count is 23 cycles (0.92 µs), 1.2 times that or more. The wake bench adds enables with vc at +0.8·Vth and −0.8·Vth at vd = 0 and 0.4 V. ready_early was moved to 22 cycles.
+     - wake 965.6 / 965.8 / 965.7 ns; own rows wake_settle 624.3 / 744.3 / 533.6 ns (at most 766) and wake_inside_edges 0 / 0 / 0; wake_quiet, wake_inside and function 0 at every corner. Crossings: wake 965.9 ns and settling 712 ns at worst, every alarm count 0. ready_early caught by logic_bench (188 failures).
+   * - D1
+     - The window's units set the static threshold's mismatch and both decision delays, and were a schematic.
+     - drawing
+     - ``layout/window.tcl``: loads, inverter pMOS and inverter nMOS each in one array in the order R×7 H2 H1 R L1 L2 R×7, with the vc0 diode's units at the ends of the load array and dummies at both ends of each; guard rings; 24796 µm².
+     - ``signoff/window.toml`` SIGNOFF PASS, zero DRC errors, LVS match; own row window_delay 61.2 / 53.0 / 86.6 ns (at most 100), 86.7 ns at worst over the crossings. Every checker bench simulates its extraction.
+   * - D2
+     - The divider, the first RC that every step passes, was a schematic.
+     - drawing
+     - ``layout/divider.tcl``: the sixteen units in one row with dummies, the four groups interleaved so that each centroid is the row's centre; 3989 µm².
+     - ``signoff/divider.toml`` SIGNOFF PASS; own row divider_delay 13.8 / 15.3 / 12.4 ns (at most 25), 15.5 ns at worst over the crossings; the planted layout fault divider_r3_vref is caught by LVS.
+   * - D3
+     - The bias and the level shifters were schematics.
+     - drawing
+     - ``layout/bias.tcl``, ``layout/lshift_dn.tcl`` and ``layout/lshift_up.tcl``, each in a guard ring, with the thin devices of the shifters over their own dvss substrate; 1687, 216 and 666 µm². The bias lines' 50 fF loads moved from the bias schematic to the wires between blocks in ``design/checker_core.spice``.
+     - ``signoff/bias.toml``, ``lshift_dn.toml`` and ``lshift_up.toml`` SIGNOFF PASS; own rows bias_settle 238.1 / 249.6 / 233.2 ns (at most 500), lshift_dn_delay 0.93 / 2.02 / 0.63 ns (at most 10) and lshift_up_delay 3.84 / 4.12 / 3.99 ns (at most 40), each met at every crossing.
+   * - D4
+     - With the window extracted, the static threshold's sigma over CI's 30 samples rose from 2.75 / 2.79 / 2.67 mV to 3.25 / 3.31 / 3.23 mV above and from 2.30 / 2.40 / 2.24 mV to 2.89 / 2.98 / 2.76 mV below.
+     - misses the static_hi_sigma stretch row in CI
+     - None in the design: the extraction changes the devices that the fixed seeds draw for, and 30 samples estimate a sigma within about ±13 %. ``signoff sim signoff/checker.toml static --corner tt --samples 300`` on commit 376777e gave 2.74 mV above and 2.75 mV below.
+     - static_hi 40.0 / 59.5, 39.5 / 59.3, 41.1 / 60.5 mV and static_lo 41.2 / 58.6, 41.6 / 59.5, 42.1 / 58.7 mV (30 to 70). The 30-sample miss of the stretch is listed in ``signoff/pending``.

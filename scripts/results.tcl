@@ -184,7 +184,7 @@ proc results::drawn {run_dir} {
     if {![dict exists $figures $block.area_um2]} {
       error "$folder/report.json has no area for $block"
     }
-    set rows [lmap row [rows $path] {
+    set rows [lmap row [concat {*}[lmap file [with_includes $path] {rows $file}]] {
       if {[dict exists $row name]} { set row } else continue
     }]
     if {[llength $rows] != 1} {
@@ -198,6 +198,18 @@ proc results::drawn {run_dir} {
     error "no drawn block's configuration in signoff/"
   }
   return $blocks
+}
+
+# A configuration and the files that it includes, whose rows add up.
+proc results::with_includes {path} {
+  set fd [open $path]
+  set text [read $fd]
+  close $fd
+  set files [list $path]
+  if {[regexp -line {^include\s*=\s*(.*)$} $text -> value]} {
+    lappend files {*}[regexp -all -inline {[^\s",\[\]]+} $value]
+  }
+  return $files
 }
 
 # Instances of each block in the core, for its total area.
