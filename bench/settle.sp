@@ -68,7 +68,8 @@ set release = $&t_release
 
 * SETTLING TIMES
 * The last time each node lies outside its band about its mean over the last 0.5 us. A
-* node that never leaves the band after release has settled at release.
+* node that never leaves the band after release has settled at release. Each node has
+* measures of its own name, so that one that fails leaves nothing to print.
 foreach case 0 4 8
   set index = 0
   foreach node vw $nodes
@@ -80,12 +81,13 @@ foreach case 0 4 8
       let wave = wave - v(xdut{$case}.vrep)
       let band = 3m
     end
-    meas tran final avg wave from=3.5u to=4u
-    let error = abs(wave - final)
-    meas tran worst max error from=$release to=4u
+    meas tran final_{$case}_{$node} avg wave from=3.5u to=4u
+    let error = abs(wave - final_{$case}_{$node})
+    meas tran worst_{$case}_{$node} max error from=$release to=4u
+    let worst = worst_{$case}_{$node}
     if worst gt band
-      meas tran t_in when error=band cross=last
-      let t_settle_ns = (t_in - $release)*1e9
+      meas tran t_in_{$case}_{$node} when error=band cross=last
+      let t_settle_ns = (t_in_{$case}_{$node} - $release)*1e9
     else
       let t_settle_ns = 0
     end

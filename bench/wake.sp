@@ -46,11 +46,13 @@ print t_valid_ns
 * Where the in-window cases sit at the pins, as a fraction of the law's half-width
 let vcpin = (v(v1) + v(v2))/2 - v(vref)
 let vdpin = v(v1) - v(v2)
-foreach start 9.5u 12.5u 15.5u 18.5u
-  let stop = $start + 1.6u
-  meas tran vc_mean avg vcpin from=$start to=$&stop
-  meas tran vd_mean avg vdpin from=$start to=$&stop
-  let position = vc_mean/(0.125*abs(vd_mean) + 0.05)
+* Each case has measures of its own name, so that one that fails leaves nothing to print.
+foreach case 3 4 5 6
+  let start = 0.5u + 3u*$case
+  let stop = start + 1.6u
+  meas tran vc_mean_$case avg vcpin from=$&start to=$&stop
+  meas tran vd_mean_$case avg vdpin from=$&start to=$&stop
+  let position = vc_mean_{$case}/(0.125*abs(vd_mean_{$case}) + 0.05)
   print position
 end
 wrdata wake.txt v(en) v(ready) v(alarm_hi) v(alarm_lo) v(xdut.pd_b) v(xdut.xcore.vrep)

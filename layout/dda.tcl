@@ -342,13 +342,7 @@ proc draw_string {x0 top} {
     set y1 $y0
     set y2 [expr {$track_y(top) + 0.8 * $depth(top) + 1.0 + 0.5}]
     ring $x1 $y1 $x2 $y2 p
-    foreach side {1 -1} {
-        set y [expr {$yc + $side * $pad_y}]
-        hwire m2 [expr {$x1 + 0.05}] [expr {[column -1] + $pad_half}] $y 0.37
-        via 1 [expr {$x1 + 0.25}] $y
-        hwire m2 [expr {[column 16] - $pad_half}] [expr {$x2 - 0.05}] $y 0.37
-        via 1 [expr {$x2 - 0.25}] $y
-    }
+    tie_dummies $x1 $x2 $yc $pad_y [expr {[column -1] + $pad_half}] [expr {[column 16] - $pad_half}]
 
     # Exits above and below the ring
     set above [expr {$y2 + 1.0}]

@@ -189,6 +189,18 @@ proc join_tracks {x low_track low high_track high} {
     reach $high_track $x
 }
 
+# The end dummies of a resistor row: both pads of each run out to the ring on Metal2.
+# left and right are the inner ends of the two runs.
+proc tie_dummies {x1 x2 yc pad_y left right} {
+    foreach side {1 -1} {
+        set y [expr {$yc + $side * $pad_y}]
+        hwire m2 [expr {$x1 + 0.05}] $left $y 0.37
+        via 1 [expr {$x1 + 0.25}] $y
+        hwire m2 $right [expr {$x2 - 0.05}] $y 0.37
+        via 1 [expr {$x2 - 0.25}] $y
+    }
+}
+
 # UNIT ROWS
 # Each entry is x, then drain, gate and source nets, or x and "dummy". Gate stubs run to
 # the tracks on the contact side, drain and source stubs to the tracks on the other side.
