@@ -1,6 +1,6 @@
 # taut-window build and checks
 
-BLOCKS := divider dda fdta rectifier window lshift_dn lshift_up bias
+BLOCKS := divider dda fdta rectifier window range selftest lshift_dn lshift_up bias
 BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -53,7 +53,7 @@ pending:
 # Each block's shortest bench at the crossings of the supply, temperature, process and
 # passive ranges, outside CI, and each drawn block's own row there. Its figures are recorded
 # in doc/crossings.rst.
-CROSSING_BENCHES := static rise step pulse function dda_loop open_loop bias_startup fdta_step tracking settle wake
+CROSSING_BENCHES := static rise step pulse function dda_loop open_loop bias_startup fdta_step tracking settle wake range_trip range_step wake_test wake_standing selftest_block
 CROSSING_CORNERS := ss_hot_3v0,ff_hot_3v0,ff_cold_3v0,sf_3v3,fs_3v3,fs_cold_3v0,sf_hot_3v6,ss_bcs_cold_3v0,ff_wcs_hot_3v6
 DRAWN := divider:divider_delay window:window_delay bias:bias_settle lshift_dn:lshift_dn_delay lshift_up:lshift_up_delay
 
@@ -108,7 +108,7 @@ MODEL_PARAMETERS := $(foreach corner,tt slow_cold fast_hot,$(MODEL_OUT)/spec/mod
 model-parameters: $(MODEL_PARAMETERS)
 
 # One signoff run writes all three corners, two ngspice processes at a time.
-$(MODEL_PARAMETERS) &: $(NETLISTS) $(BUILD)/layout/dda.gds scripts/model.tcl model/checker_model.sv rtl/sequencer.sv $(wildcard bench/model_*.sp)
+$(MODEL_PARAMETERS) &: $(NETLISTS) $(BUILD)/layout/dda.gds scripts/model.tcl model/checker_model.sv model/modes_tb.sv rtl/sequencer.sv $(wildcard bench/model_*.sp) bench/range_trip.sp bench/selftest_block.sp
 	signoff sim signoff/checker.toml model --corner tt,slow_cold,fast_hot -j 2 --out $(MODEL_OUT)
 	@for file in $(MODEL_PARAMETERS); do test -s $$file || { echo "no parameters in $$file"; exit 1; }; done
 

@@ -12,7 +12,7 @@ vhalf_2 c s2 0
 * MACRO
 * pd_b released at 1 us with a 1 ns edge, after a microsecond in power-down
 vpd pd_b 0 pwl(0 0 1u 0 1.001u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b hi lo avdd 0 dvdd 0 checker_core
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b 0 0 hi lo range avdd 0 dvdd 0 checker_core
 xload_hi hi 0 cparasitic c=20f
 xload_lo lo 0 cparasitic c=20f
 

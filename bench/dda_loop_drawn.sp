@@ -4,6 +4,8 @@
 .include ../build/blocks/fdta.spice
 .include ../build/blocks/rectifier.spice
 .include ../build/blocks/window.spice
+.include ../build/blocks/range.spice
+.include ../build/blocks/selftest.spice
 .include ../build/blocks/lshift_dn.spice
 .include ../build/blocks/lshift_up.spice
 .include ../build/blocks/bias.spice

@@ -4,6 +4,8 @@
 .include ../build/blocks/fdta.spice
 .include ../build/blocks/rectifier.spice
 .include ../build/blocks/window.spice
+.include ../build/blocks/range.spice
+.include ../build/blocks/selftest.spice
 .include ../build/blocks/lshift_dn.spice
 .include ../build/blocks/lshift_up.spice
 .include ../build/blocks/bias.spice
@@ -22,7 +24,7 @@ vhalf_2 c s2 pwl(0 0 4u 0 4.001u 0.2)
 * The whole core runs, so that the DDA and the FDTA load the divider in their own operating
 * points, with vrep from the replica and the FDTA's outputs into the rectifier.
 vpd pd_b 0 {dvdd}
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b hi lo avdd 0 dvdd 0 checker_core
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b 0 0 hi lo range avdd 0 dvdd 0 checker_core
 xload_hi hi 0 cparasitic c=20f
 xload_lo lo 0 cparasitic c=20f
 

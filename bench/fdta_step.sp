@@ -12,7 +12,7 @@ vhalf_2 c s2 pwl(0 0 2u 0 2.001u 0.4 3u 0.4 3.001u 0 4u 0 4.001u -0.4 5u -0.4 5.
 
 * MACRO
 vpd pd_b 0 {dvdd}
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b hi lo avdd 0 dvdd 0 checker_core
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b 0 0 hi lo range avdd 0 dvdd 0 checker_core
 xload_hi hi 0 cparasitic c=20f
 xload_lo lo 0 cparasitic c=20f
 

@@ -12,3 +12,4 @@ vrst rst_n 0 pwl(0 0 50n 0 51n {dvdd})
 xload_alarm_hi alarm_hi 0 cparasitic c=20f
 xload_alarm_lo alarm_lo 0 cparasitic c=20f
 xload_ready ready 0 cparasitic c=20f
+xload_test_fail test_fail 0 cparasitic c=20f

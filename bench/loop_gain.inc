@@ -12,7 +12,7 @@ vpd pd_b 0 {dvdd}
 vcommon2 c2 cm 0
 vhalf_1 s1 c2 0
 vhalf_2 c2 s2 0
-xdut2 v1 v2 vref ibias fb2 ret2 open4_2 open8_2 pd_b hi2 lo2 avdd 0 dvdd 0 checker_core
+xdut2 v1 v2 vref ibias fb2 ret2 open4_2 open8_2 pd_b 0 0 hi2 lo2 range2 avdd 0 dvdd 0 checker_core
 vinj2 fb2 ret2 dc 0 ac 1
 iinj2 0 fb2 dc 0 ac 0
 
@@ -25,7 +25,7 @@ xload_v2_4 v2_4 0 cparasitic c=200f
 xload_vref_4 vref_4 0 cparasitic c=200f
 bibias4 avdd ibias4 i=10u*tanh(max(v(avdd,ibias4),0)/0.2)
 rhost4 avdd ibias4 10meg
-xdut4 v1_4 v2_4 vref_4 ibias4 fb4 open2_4 ret4 open8_4 pd_b hi4 lo4 avdd 0 dvdd 0 checker_core
+xdut4 v1_4 v2_4 vref_4 ibias4 fb4 open2_4 ret4 open8_4 pd_b 0 0 hi4 lo4 range4 avdd 0 dvdd 0 checker_core
 vinj4 fb4 ret4 dc 0 ac 1
 iinj4 0 fb4 dc 0 ac 0
 
@@ -38,7 +38,7 @@ xload_v2_8 v2_8 0 cparasitic c=200f
 xload_vref_8 vref_8 0 cparasitic c=200f
 bibias8 avdd ibias8 i=10u*tanh(max(v(avdd,ibias8),0)/0.2)
 rhost8 avdd ibias8 10meg
-xdut8 v1_8 v2_8 vref_8 ibias8 fb8 open2_8 open4_8 ret8 pd_b hi8 lo8 avdd 0 dvdd 0 checker_core
+xdut8 v1_8 v2_8 vref_8 ibias8 fb8 open2_8 open4_8 ret8 pd_b 0 0 hi8 lo8 range8 avdd 0 dvdd 0 checker_core
 vinj8 fb8 ret8 dc 0 ac 1
 iinj8 0 fb8 dc 0 ac 0
 

@@ -5,6 +5,8 @@
 .include ../build/blocks/fdta.spice
 .include ../build/blocks/rectifier.spice
 .include ../build/blocks/window.spice
+.include ../build/blocks/range.spice
+.include ../build/blocks/selftest.spice
 .include ../build/blocks/lshift_dn.spice
 .include ../build/blocks/bias.spice
 .include ../design/checker_core.spice
@@ -19,7 +21,7 @@ vhalf_2 c s2 0
 * MACRO
 * pd_b released at 1 us, back in power-down at 2 us and released again at 3 us, 1 ns edges
 vpd pd_b 0 pwl(0 0 1u 0 1.001u {dvdd} 2u {dvdd} 2.001u 0 3u 0 3.001u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b hi lo avdd 0 dvdd 0 checker_core
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 pd_b 0 0 hi lo range avdd 0 dvdd 0 checker_core
 xload_hi hi 0 cparasitic c=20f
 xload_lo lo 0 cparasitic c=20f
 

@@ -17,7 +17,7 @@ xshift_pd pd_b pd_hv pd_hv_b avdd 0 dvdd 0 lshift_up
 vu u 0 dc 0 ac 1
 ev1d v1d vref u 0 0.5
 ev2d v2d vref u 0 -0.5
-xfdta v1d v2d fa_p fa_n fb_p fb_n nbias pbias pd_hv pd_hv_b avdd 0 fdta
+xfdta v1d v2d fa_p fa_n fb_p fb_n ic_p ic_n nbias pbias pd_hv pd_hv_b avdd 0 fdta
 xw_v1d v1d 0 cparasitic c=30f
 xw_v2d v2d 0 cparasitic c=30f
 
@@ -37,6 +37,11 @@ xw_vc_hi vc_hi 0 cparasitic c=20f
 xw_vc_lo vc_lo 0 cparasitic c=20f
 xw_vc0 vc0 0 cparasitic c=20f
 xw_vrep vrep 0 cparasitic c=40f
+
+* RANGE BLOCK ON STAGE C
+xrange ic_p ic_n vref range_hv nbias pbias pd_hv pd_hv_b avdd 0 range
+xw_ic_p ic_p 0 cparasitic c=15f
+xw_ic_n ic_n 0 cparasitic c=15f
 
 .control
 save i(vout_ap) i(vout_an) i(vout_bp) i(vout_bn)

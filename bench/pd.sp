@@ -14,7 +14,7 @@ vhalf_2 c s2 0.2
 * MACRO
 * en stays low, so the sequencer holds pd_b low with the clock running
 ven en 0 0
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n 0 alarm_hi alarm_lo ready test_fail avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control

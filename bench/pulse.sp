@@ -18,12 +18,15 @@ vpulse_2 c s2 pwl(0 0 5u 0 5.001u -0.3 5.3u -0.3 5.301u 0 9u 0 9.001u 0.3 9.3u 0
 
 * MACRO
 ven en 0 pwl(0 0 0.1u 0 0.101u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n 0 alarm_hi alarm_lo ready test_fail avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control
 save v(v1) v(v2) v(vref) v(alarm_hi) v(alarm_lo) v(dvdd)
 tran 0.5n 10u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt v(alarm_hi) v(alarm_lo)
 let half = v(dvdd)[0]/2
 set logic_half = $&half
 let vcpin = (v(v1) + v(v2))/2 - v(vref)

@@ -35,9 +35,9 @@ rhost8 avdd ibias8 10meg
 * MACROS
 * pd_b released at 1 us with a 1 ns edge, after a microsecond in power-down
 vpd pd_b 0 pwl(0 0 1u 0 1.001u {dvdd})
-xdut0 v1 v2 vref ibias fb0 tap_g2_0 fb0 tap_g8_0 pd_b hi0 lo0 avdd 0 dvdd 0 checker_core
-xdut4 v1_4 v2_4 vref_4 ibias4 fb4 tap_g2_4 fb4 tap_g8_4 pd_b hi4 lo4 avdd 0 dvdd 0 checker_core
-xdut8 v1_8 v2_8 vref_8 ibias8 fb8 tap_g2_8 fb8 tap_g8_8 pd_b hi8 lo8 avdd 0 dvdd 0 checker_core
+xdut0 v1 v2 vref ibias fb0 tap_g2_0 fb0 tap_g8_0 pd_b 0 0 hi0 lo0 range0 avdd 0 dvdd 0 checker_core
+xdut4 v1_4 v2_4 vref_4 ibias4 fb4 tap_g2_4 fb4 tap_g8_4 pd_b 0 0 hi4 lo4 range4 avdd 0 dvdd 0 checker_core
+xdut8 v1_8 v2_8 vref_8 ibias8 fb8 tap_g2_8 fb8 tap_g8_8 pd_b 0 0 hi8 lo8 range8 avdd 0 dvdd 0 checker_core
 xload_hi0 hi0 0 cparasitic c=20f
 xload_lo0 lo0 0 cparasitic c=20f
 xload_hi4 hi4 0 cparasitic c=20f

@@ -14,7 +14,7 @@ vhalf_2 c s2 sin(0 0.2 500k 2u)
 
 * MACRO
 ven en 0 pwl(0 0 0.1u 0 0.101u {dvdd})
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n 0 alarm_hi alarm_lo ready test_fail avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control

@@ -23,7 +23,7 @@ ven en 0 pwl(0 0 0.2u 0 0.201u {dvdd} 2.2u {dvdd} 2.201u 0
 + 3.2u 0 3.201u {dvdd} 5.2u {dvdd} 5.201u 0 6.2u 0 6.201u {dvdd} 8.2u {dvdd} 8.201u 0
 + 9.2u 0 9.201u {dvdd} 11.2u {dvdd} 11.201u 0 12.2u 0 12.201u {dvdd} 14.2u {dvdd} 14.201u 0
 + 15.2u 0 15.201u {dvdd} 17.2u {dvdd} 17.201u 0 18.2u 0 18.201u {dvdd} 20.2u {dvdd} 20.201u 0)
-xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n alarm_hi alarm_lo ready avdd 0 dvdd 0 checker
+xdut v1 v2 vref ibias fb tap_g2 fb tap_g8 en clk rst_n 0 alarm_hi alarm_lo ready test_fail avdd 0 dvdd 0 checker
 
 .option method=gear reltol=1e-4
 .control

@@ -10,12 +10,14 @@ C {opin.sym} -600 -340 0 0 {name=p3 lab=ia_p}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=ia_n}
 C {opin.sym} -600 -280 0 0 {name=p5 lab=ib_p}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=ib_n}
-C {ipin.sym} -600 -220 0 0 {name=p7 lab=nbias}
-C {ipin.sym} -600 -190 0 0 {name=p8 lab=pbias}
-C {ipin.sym} -600 -160 0 0 {name=p9 lab=pd_hv}
-C {ipin.sym} -600 -130 0 0 {name=p10 lab=pd_hv_b}
-C {iopin.sym} -600 -100 0 0 {name=p11 lab=avdd}
-C {iopin.sym} -600 -70 0 0 {name=p12 lab=avss}
+C {opin.sym} -600 -220 0 0 {name=p7 lab=ic_p}
+C {opin.sym} -600 -190 0 0 {name=p8 lab=ic_n}
+C {ipin.sym} -600 -160 0 0 {name=p9 lab=nbias}
+C {ipin.sym} -600 -130 0 0 {name=p10 lab=pbias}
+C {ipin.sym} -600 -100 0 0 {name=p11 lab=pd_hv}
+C {ipin.sym} -600 -70 0 0 {name=p12 lab=pd_hv_b}
+C {iopin.sym} -600 -40 0 0 {name=p13 lab=avdd}
+C {iopin.sym} -600 -10 0 0 {name=p14 lab=avss}
 T {flipped-follower pair, Io = 0.804 (v1d - v2d)/Rdeg} -60 -390 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MB1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=avdd}
@@ -225,3 +227,58 @@ C {lab_pin.sym} 2520 660 0 1 {name=l145 sig_type=std_logic lab=db1}
 C {lab_pin.sym} 2480 690 0 0 {name=l146 sig_type=std_logic lab=pd_hv}
 C {lab_pin.sym} 2520 720 0 1 {name=l147 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2520 690 0 1 {name=l148 sig_type=std_logic lab=avss}
+T {stage C: ic_p = (I(M3A) - I(M3B))/4 = +Io/2, ic_n = -Io/2, for the range alarm} 3580 -390 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 -300 0 0 {name=PC1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 -330 0 1 {name=l149 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3620 -300 0 0 {name=l150 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 3660 -270 0 1 {name=l151 sig_type=std_logic lab=ic_p}
+C {lab_pin.sym} 3660 -300 0 1 {name=l152 sig_type=std_logic lab=avdd}
+T {half of PA1, so PC1 and PC4 load x1 with half of M3A's gate area} 3830 -310 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 -190 0 0 {name=PC2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 -220 0 1 {name=l153 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3620 -190 0 0 {name=l154 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 3660 -160 0 1 {name=l155 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 3660 -190 0 1 {name=l156 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 -80 0 0 {name=PC3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 -110 0 1 {name=l157 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3620 -80 0 0 {name=l158 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 3660 -50 0 1 {name=l159 sig_type=std_logic lab=ic_n}
+C {lab_pin.sym} 3660 -80 0 1 {name=l160 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3640 30 0 0 {name=PC4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 0 0 1 {name=l161 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 3620 30 0 0 {name=l162 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 3660 60 0 1 {name=l163 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 3660 30 0 1 {name=l164 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 140 0 0 {name=DC2 l=8u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 110 0 1 {name=l165 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 3620 140 0 0 {name=l166 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 3660 170 0 1 {name=l167 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 140 0 1 {name=l168 sig_type=std_logic lab=avss}
+T {half of DA2 at the same current density, so Vgs and the mirror Vds stay as in stage A} 3830 130 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 250 0 0 {name=NC2 l=8u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 220 0 1 {name=l169 sig_type=std_logic lab=ic_p}
+C {lab_pin.sym} 3620 250 0 0 {name=l170 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 3660 280 0 1 {name=l171 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 250 0 1 {name=l172 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 360 0 0 {name=DC1 l=8u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 330 0 1 {name=l173 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 3620 360 0 0 {name=l174 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 3660 390 0 1 {name=l175 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 360 0 1 {name=l176 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 470 0 0 {name=NC1 l=8u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 440 0 1 {name=l177 sig_type=std_logic lab=ic_n}
+C {lab_pin.sym} 3620 470 0 0 {name=l178 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 3660 500 0 1 {name=l179 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 470 0 1 {name=l180 sig_type=std_logic lab=avss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 580 0 0 {name=MPDC2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 550 0 1 {name=l181 sig_type=std_logic lab=dc2}
+C {lab_pin.sym} 3620 580 0 0 {name=l182 sig_type=std_logic lab=pd_hv}
+C {lab_pin.sym} 3660 610 0 1 {name=l183 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 580 0 1 {name=l184 sig_type=std_logic lab=avss}
+T {power-down pull-downs} 3830 570 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3640 690 0 0 {name=MPDC1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 660 0 1 {name=l185 sig_type=std_logic lab=dc1}
+C {lab_pin.sym} 3620 690 0 0 {name=l186 sig_type=std_logic lab=pd_hv}
+C {lab_pin.sym} 3660 720 0 1 {name=l187 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 3660 690 0 1 {name=l188 sig_type=std_logic lab=avss}
+T {PC1 carries (18 uA + Io)/4 at the trip, so its match to M3A sets most of the stage's share of sigma(Vr)} 3580 780 0 0 0.25 0.25 {}

@@ -10,13 +10,16 @@ Block diagram
 
 ::
 
-   v1 ──┐               vcd  ┌────── dda ──────┐ vw   ┌──── window ─────┐ hi_hv ┌───────────┐ hi  ┌───────────┐
-   v2 ──┼─ divider ─────────►│ (vcd − vref)    ├─────►│ inv_hi  inv_lo  ├──────►│ lshift_dn ├────►│ sequencer ├─► alarm_hi
-   vref ┘    │ v1d v2d       │ − (fb − vrep)   │      │ replica ► vrep  ├──────►│ ×2        ├────►│           ├─► alarm_lo
-             │               │ string vo..vrep │      └──▲───────▲──────┘ lo_hv └───────────┘ lo  │           ├─► ready
-             │               └ tap_g2 tap_g4 tap_g8 fb  vc_hi   vc_lo ◄── vc0                     │           │
-             └──► fdta ─ ia± ib± ─► rectifier ──────────┘───────┘                  en clk rst_n ─►│           │
-   ibias ──► bias ─ nbias pbias ─► every block ◄── pd_hv pd_hv_b ◄── lshift_up ◄──── pd_b ◄──────┘
+    v1 ──┐               vcd  ┌────── dda ──────┐ vw   ┌──── window ─────┐ hi_hv ┌───────────┐ hi  ┌───────────┐
+    v2 ──┼─ divider ─────────►│ (vcd − vref)    ├─────►│ inv_hi  inv_lo  ├──────►│ lshift_dn ├────►│ sequencer ├─► alarm_hi
+    vref ┘    │ v1d v2d  ▲    │ − (fb − vrep)   │      │ replica ► vrep  ├──────►│ ×3        ├────►│ (Icarus)  ├─► alarm_lo
+              │          │    │ string vo..vrep │      └──▲───────▲──────┘ lo_hv │           │ lo  │           ├─► ready
+              │          │    └ tap_g2 tap_g4 tap_g8 fb  vc_hi   vc_lo ◄── vc0   │           │     │           ├─► test_fail
+              ├──► fdta ─┼ ia± ib± ─► rectifier ──────────┘───────┘              │           │range│           │
+              │     └────┼ ic± ─► range ────────────────────────────── range_hv ►│           ├────►│           │◄─ en clk rst_n test
+              │          └─ selftest ◄── up_hv down_hv ◄── lshift_up ×2 ◄─── test_up test_down ────┤           │
+    ibias ──► bias ─ nbias pbias ─► every block ◄── pd_hv pd_hv_b ◄── lshift_up ◄── pd_b ──────────┤           │
+                                                                                                   └───────────┘
 
 An rppd divider hands the DDA vcd = vref + vc/2 and the FDTA v1d − v2d = 0.4·vd. With fb on tap_g4 the DDA gives vo = vrep + 4·vc, and the window reads its string at vw = vrep + 3·vc. The FDTA and the rectifier set the load gates at vc_hi = vc0 − Rv·(I0 + \|Io\|) and vc_lo = vc0 + Rv·(I0 + \|Io\|), which place the trips at vrep ± 3·Vth. Level shifters bring the decisions to the 1.2 V core, where the sequencer gates them.
 
@@ -37,7 +40,7 @@ Pins
    * - vref
      - in
      - avdd
-     - 1.65 V reference; sinks the divider current and 5 µA of the I0 string
+     - 1.65 V reference; sinks the divider current, 5 µA of the I0 string and 2.1 µA of the range block's strings
    * - ibias
      - in
      - avdd
@@ -58,14 +61,22 @@ Pins
      - in
      - dvdd
      - the host's power-on reset; low clears the sequencer at once
+   * - test
+     - in
+     - dvdd
+     - high from en until ready runs the self-test at wake
    * - alarm_hi, alarm_lo
      - out
      - dvdd
-     - alarms, low until ready
+     - alarms, low until ready; both high (code 11) while \|v1 − v2\| is beyond the range trip
    * - ready
      - out
      - dvdd
      - decisions valid
+   * - test_fail
+     - out
+     - dvdd
+     - the self-test at wake failed; ready stays low until en or rst_n falls
    * - avdd, avss, dvdd, dvss
      - supply
      -
@@ -100,6 +111,56 @@ Operation
 ---------
 
 While en is low the bias is off, every gate sits at its off rail and the avdd rail draws leakage alone. The sequencer takes the rising edge of en through two flops and releases pd_b. The bias settles within about 0.25 µs and the DDA, FDTA and rectifier within about 0.75 µs, and ready rises 23 clock cycles (0.92 µs) after pd_b, so the first valid decision comes about 0.97 µs after en. Before ready the alarms are held low, and after it the window's decisions pass straight through, so the step delay has no clock latency. en low or rst_n low clears the sequencer at once and returns the macro to power-down. rst_n must be asserted at power-up, since en may then already be high.
+
+Modes
+-----
+
+Two modes lie beyond the specification. Inside the specified range neither changes a decision: every row of the specification is met with both in place, and the runs of the specification's benches show no code 11.
+
+The alarms and ready together form a code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ready
+     - test_fail
+     - alarm_hi
+     - alarm_lo
+     - Meaning
+   * - 0
+     - 0
+     - 0
+     - 0
+     - waking up, or in power-down
+   * - 1
+     - 0
+     - 0
+     - 0
+     - 00: the common mode is inside the window
+   * - 1
+     - 0
+     - 1
+     - 0
+     - 10: the common mode is above the window
+   * - 1
+     - 0
+     - 0
+     - 1
+     - 01: the common mode is below the window
+   * - 1
+     - 0
+     - 1
+     - 1
+     - 11: \|vd\| is beyond the range trip Vr, so the window no longer applies
+   * - 0
+     - 1
+     - 0
+     - 0
+     - the self-test at wake failed; the checker's alarm path is broken
+
+**Range alarm.** A third output stage of the FDTA (stage C, an addition to the specified FDTA, which keeps stages A and B for the rectifier unchanged) feeds its own pair of pre-biased class-AB diodes in ``design/range.sch``. Their rectified current, proportional to \|vd\|, is compared with a reference current I_R made by a copy of the FDTA's degenerated V-to-I from a tap of an rppd string off vref. The FDTA's gain and Rdeg cancel in the trip, so Vr is set by resistor ratios and by the matching of the stage-C mirror, its diodes and I_R. The comparator's output reaches the sequencer through a third down-shifter, and the sequencer makes alarm_hi = (hi | range) & ready and alarm_lo = (lo | range) & ready. A share of I_R switched by the output gives the hysteresis.
+
+**Self-test at wake.** With test high at enable, the sequencer reads hi, lo and range through two-flop synchronisers of its own, ahead of the ready gating. At the end of the settle count it samples them. If any is high, an error is standing, so the test is skipped and ready rises at once, with the alarm or code 11 shown at the ordinary wake. Otherwise ``design/selftest.sch`` switches a current of about 4 µA into vcd (about 50 kΩ there) that moves the common mode seen by the DDA by about −0.4 V and then +0.4 V referred to the pins, for 8 and then 6 clock cycles, and the sequencer checks that lo alone and then hi alone rise. Each push is read in the first cycle of the phase after it, through the synchronisers. After a recovery of 10 cycles ready rises, 49 clock edges after en (about 1.93 µs). The downward push comes first because the window's upper stage releases sooner than the lower one, so the recovery after the upward push is the shorter. With test high and nothing standing, the self-test source is steered to the rails and draws about 8 µA while the macro is active. A failed phase leaves ready low and raises test_fail until en or rst_n falls. With test low the sequence is the signed-off one.
 
 Electrical characteristics
 --------------------------
@@ -553,6 +614,14 @@ The figures are drawn by ``make datasheet`` (``scripts/datasheet.tcl``), which r
 .. figure:: figures/wake.png
 
    The first three of the bench's seven enables at tt (``bench/wake.sp``).
+
+.. figure:: figures/range_trip.png
+
+   The range alarm swept up and down through Vr in DC, both signs of vd, at the three corners (``bench/range_trip.sp``).
+
+.. figure:: figures/selftest.png
+
+   A wake with test high at tt and vc = +0.8·Vth: the down push, the up push, the recovery and ready (``bench/wake_test.sp``).
 
 .. figure:: figures/dda_loop.png
 

@@ -182,3 +182,34 @@ In ``.ci/run`` on commit 376777e, with the window extracted, the 30-sample sigma
 
 * Cause: sampling. The extraction gives the window other device instances than the schematic, so the fixed seeds draw a new set, and 30 samples estimate a sigma within about ±13 % (one standard error). ``signoff sim signoff/checker.toml static --corner tt --samples 300`` on the same commit gave 2.74 mV above and 2.75 mV below, under the 3 mV stretch, close to the 2.88 and 2.74 mV that 300 samples gave with the window as a schematic.
 * No change to the design. The 3σ rows static_hi and static_lo hold with 39.5 mV and 60.5 mV at their ends. The stretch row is listed in ``signoff/pending`` for as long as CI's 30 samples miss it.
+
+Range comparator node clamped
+-----------------------------
+
+The first range block put the drains of stage C's class-AB diodes straight on the comparator node, against I_R/2 sourced from the reference. The node stuck near 1.37 V, because the idle half's pMOS, whose well sits on its own source, conducted from it, so the hysteresis share never switched and the hysteresis read −1.3 mV at tt (a scratch probe deck and ``bench/range_trip.sp``). The rectified current now goes into a diode (MDC, 40 µm / 8 µm) at a fixed low voltage, and its mirror MCC sinks it from the comparator node, where I_R/2 is sourced directly by a half copy of MI3A and one pbias unit.
+
+False code 11 at wake
+---------------------
+
+With vtap and the replica's gate gp on one string off vref, the 256 µm wide MPR coupled the wake step of xr into gp and vtap followed it, which cut I_R for a few hundred nanoseconds. At \|vd\| = 0.8 V, range_hv was high from 578 to 856 ns after pd release at slow_cold, and from 300 to 700 ns at tt, found with a scratch deck of the core at each corner. gp now has its own string (48 units of 0.5 µm × 80 µm), and vtap its own (64 units of 1 µm × 80 µm, the tap after 14); together they take 2.1 µA from vref. With that, range_hv stayed below 1 µV from 300 ns after pd release at \|vd\| = 0.8 V, through ±150 mV steps of vc at vd = ±0.4 V, and through 1 ns steps to vd = ±0.8 V with vc = ±0.2 V, at the three corners.
+
+Range trip read from a ramp
+---------------------------
+
+The comparator node has a soft static transfer and a time constant near 0.65 µs at slow_cold, so a ramp of \|vd\| at 8 mV/µs made it lag about 5 mV, and a ramp slow enough for 1.3 mV took a 303 µs transient of the whole core, about 58 s a sample (90 samples in CI). ``bench/range_trip.sp`` now sweeps vd in DC, up from below the trip and down from above it, and each sweep follows the comparator's branch from its first operating point. The trips are static, with no lag: 0.9238 V rising and 0.8913 V falling at tt, against 0.9253 V and 0.8896 V from the 2 mV/µs ramp, and a run takes about 30 s. A hysteresis share of 0.8 µm gave 27 to 31 mV on the ramp; it is 1 µm.
+
+Self-test polarity
+------------------
+
+The up-shifter gives its inverted output first, as pd_b low gives pd_hv high. With ``xshift_up test_up up_hv up_hv_b``, up_hv was high while test_up was low, so test_up moved the pins by −435 mV and test_down by +420 mV (``bench/selftest_block.sp`` at tt). The core now wires ``xshift_up test_up up_hv_b up_hv`` and likewise for test_down. Each path of ``design/selftest.sch`` has a second switch in series that opens while the other control is high, so the block passes nothing into vcd if both controls were ever high together.
+
+Self-test within the 2 µs wake
+------------------------------
+
+With test high the wake is the settle count (23 cycles from pd_b) plus the test's phases, and at slow_cold the slowest parts are the return of a stage near its trip after the last push. Three sequences were run with ``signoff sim signoff/checker.toml wake_test`` (nine cases: vc = 0 and ±0.8·Vth at vd = 0, 0.4 and 0.8 V).
+
+* Up 7, down 9, recovery 7 cycles after the count, each push checked in its own last cycle (two cycles of synchroniser): ready at 1885.9 ns, the test passed in all nine cases, but at vc = −0.8·Vth lo was still high at ready in all three, since after the down push the lower stage released 435 to 495 ns after test_down fell. At slow_cold hi rose 40 to 130 ns into the up push and lo 120 to 255 ns into the down push.
+* The test started 13 cycles after pd_b, overlapping the count as the review of the plan proposed. At slow_cold the lower stage is high from about 300 ns to between 340 and 830 ns after en while the window's load gates settle, so a decision stood at the check in four of the nine cases and the test was skipped there (ready at 965 ns).
+* Down first, then up (from a scratch copy of the RTL): lo rose 48 to 218 ns into the down push from rest, hi 112 to 164 ns into the up push from the lower rail, and hi released 66 to 356 ns after test_up fell. The upper stage releases faster than the lower one, as its delays in the model's block run show.
+
+The sequencer therefore pushes down first and then up, and checks each push in the first cycle of the phase after it, where the synchronised decision still shows the last cycle under the push. That gives each push one cycle more than a check in its own last cycle. The counts are down 8, up 6 and recovery 10 cycles, so ready comes 49 edges after en, about 1.93 µs.

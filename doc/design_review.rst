@@ -285,3 +285,43 @@ The signed-off design was read netlist by netlist and run at its three corners w
      - misses the static_hi_sigma stretch row in CI
      - None in the design: the extraction changes the devices that the fixed seeds draw for, and 30 samples estimate a sigma within about ±13 %. ``signoff sim signoff/checker.toml static --corner tt --samples 300`` on commit 376777e gave 2.74 mV above and 2.75 mV below.
      - static_hi 40.0 / 59.5, 39.5 / 59.3, 41.1 / 60.5 mV and static_lo 41.2 / 58.6, 41.6 / 59.5, 42.1 / 58.7 mV (30 to 70). The 30-sample miss of the stretch is listed in ``signoff/pending``.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the range alarm (code 11) and the self-test at wake was reviewed as the first plan was, by a reviewer who had only the specification and the changed plan and worked concrete cases through it. Its findings, the fix as built and the test that covers each are below. Figures are from ``signoff run`` in ``.ci/run`` on a clean clone of commit CIRUN, as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA, rectifier, range and self-test blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and figure
+   * - B1
+     - The self-test checked "alarm_hi alone" while ready is low, where the gating holds alarm_hi at 0, so a healthy checker never passes. Reporting a failure as code 11 with ready low breaks "alarms low before the first valid decision".
+     - blocks the self-test; breaks the wake row
+     - The sequencer reads hi, lo and range through two-flop synchronisers of its own, ahead of the gating. A failed phase holds ready low and raises the output test_fail until en or rst_n falls. alarm_x = (x \| range) & ready is unchanged, and its gating is covered by the sequencer's bench.
+     - Own rows selftest_pass B1_PASS and wake_test_early B1_EARLY; logic_bench LOGIC_BENCH and logic_reset LOGIC_RESET. The planted fault shifter_hi_swapped (the upper shifter reads lo_hv) is caught by selftest_quick.
+   * - B2
+     - The integrator's view was the core's LEF, with the sequencer hardened apart, so en, clk, rst_n and the alarms were on no macro, six nets crossed between two layouts with no DRC or LVS, and the core had no dvdd or dvss for its shifters.
+     - the macro of the Ports table does not exist
+     - Not built yet. The top level (core and sequencer in one layout, its LVS against a top netlist with the gate-level sequencer, and the LEF at that top) follows the drawing of the rest of the core. The modes add three nets between core and sequencer (range, test_up, test_down), which the top level must carry.
+     - No row or run yet.
+   * - B3
+     - A common-mode error standing at wake (vc = +0.36 V at vd = 0) passes one push of the test but leaves the other inside the window, so the test fails, ready stays low and the real alarm is never shown. Any \|vc\| above V_T − Vth, and any \|vd\| beyond the range trip, does the same.
+     - hides real alarms in test mode
+     - At the end of the settle count the sequencer samples its synchronised hi, lo and range; if any is high it skips the test and asserts ready at once.
+     - ``bench/wake_standing.sp``: own rows selftest_standing_hi B3_HI, selftest_standing_lo B3_LO and selftest_standing_range B3_RANGE ns (at most 1000), selftest_standing_failures 0 and selftest_standing_skipped 0 at every corner.
+   * - B4
+     - Run after the signed-off 36-cycle count, the test's three transitions bring the wake with test high to about 2.2 to 2.3 µs at slow_cold.
+     - breaks the 2 µs wake in test mode
+     - The count is 23 cycles since the review of the signed-off design. Up 7, down 9 and recovery 7 cycles after it gave 1.89 µs, but a stage near its lower trip released 435 to 495 ns after the down push at slow_cold, after ready. Starting the test 13 cycles after pd_b, overlapping the count, skipped the test in four of nine cases, since the window's lower stage is high for up to 0.83 µs after en while its load gates settle. The test now pushes down first and then up, because the upper stage releases sooner, and checks each push one cycle into the next phase: down 8, up 6 and recovery 10 cycles (doc/design_notes.rst). The order differs from the plan's, which pushed up first.
+     - Own rows wake_test B4_WAKE ns (at most 2000), wake_test_inside B4_INSIDE, selftest_run B4_RUN (at least 9) and selftest_pass at every corner.
+   * - B5
+     - The range alarm's inverter option multiplies every threshold error at the pins by 8: the window's own mismatch gives 92 mV of Vr at 3σ, and k's ±10 % another ±133 mV, against the ±75 mV that 0.85 to 1.0 V allows.
+     - misses the range trip's limits
+     - Only the current comparator: stage C of the FDTA (half-width copies of stage A) into its own class-AB diodes, against I_R/2 from a copy of the FDTA's degenerated V-to-I fed from a tap of an rppd string off vref, so the FDTA's gain and Rdeg cancel in Vr.
+     - Own rows range_trip_pos and range_trip_neg B5_NOM V, their 3σ rows over 30 samples B5_3S V (0.85 to 1.0), hysteresis B5_HYST mV (20 to 50), range_step B5_STEP ns (at most 500). The planted fault range_tap_swapped (vtap after 12 units, Vr near 0.79 V) is caught by range_trip_pos.

@@ -37,7 +37,9 @@ We write vc = (v1 + v2)/2 − vref and vd = v1 − v2 at the pins. Each block be
 * Rectifier. vc0 − vc_hi = Rv_hi·(I0_hi − 2·Id + p(ia_p) + p(ia_n)), where p(i) = i/2 + √(i²/4 + Id²) is the current that a pre-biased class-AB diode passes on when its link carries i toward it. The lower half is the same with stage B's diodes, which pass negative link current. The sum tends to \|Io\| for \|Io\| ≫ Id and to 2·Id at Io = 0, which is the dead zone. One lag on each half carries its group delay at 500 kHz.
 * Window. The trip of vw − vrep against the load-gate offset Δ (vc0 − vc_hi for inv_hi, vc_lo − vc0 for inv_lo) is a table of 13 points, one every 25 mV from 0 to 0.3 V, joined by a Catmull-Rom cubic. k is not flat at the top of the swing at slow_cold, where the upper trip compresses above Δ = 0.175 V, so a single slope or a low-order polynomial does not hold there.
 * Decisions. hi is decided when vrep + (vw − vrep) exceeds WIN_VREP plus the upper trip, and lo when it falls below WIN_VREP plus the lower trip. Each output follows its decision once the decision has stood for its delay, which is the window's and level shifter's delay measured at Δ = 0.05 V and 0.175 V and taken linearly between them.
-* Sequencer. The RTL takes hi and lo and gives ready and the gated alarms. In power-down (pd_b low) every analog state returns to rest and both decisions are low.
+* Range. range rises when \|u\|, referred back to the pins through the divider's gain and offset, passes RANGE_TRIP_POS (vd > 0) or RANGE_TRIP_NEG (vd < 0), and falls below the trip less RANGE_HYST, each after RANGE_DELAY. The trips and the hysteresis come from ``bench/range_trip.sp`` at the corner, the mean of its two hysteresis figures giving RANGE_HYST. RANGE_DELAY stays at its default of 150 ns, which no block run sets.
+* Self-test source. While the sequencer's test_up is high, the target of the divider's common-mode lag moves by SELFTEST_VCD_UP, and by −SELFTEST_VCD_DOWN while test_down is high, so that the DDA and the window answer as to a common-mode step. Each is half the shift at the pins from ``bench/selftest_block.sp``. The model's DDA has no swing limit, so it returns from a push sooner than the transistors.
+* Sequencer. The RTL takes hi, lo and range and gives ready, the gated alarms, the self-test's phase controls and test_fail. In power-down (pd_b low) every analog state returns to rest and every decision is low.
 * Bad input. A pin voltage below 0 V, above AVDD or not a number, or en, clk or rst_n unknown, drives alarm_hi and alarm_lo to x and reports one ``$error`` for each bad episode. The analog states hold while an input is bad.
 
 Block runs
@@ -66,6 +68,12 @@ Block runs
    * - ``bench/model_window.sp``
      - window with both level shifters, load gates driven at vc0 ∓ Δ, vw driven from vrep
      - the replica's vrep, both trips at 13 offsets, and the delays for 100 mV steps of vw either side of each trip
+   * - ``bench/range_trip.sp``
+     - the core with the range block on stage C
+     - the range trip rising and falling in DC, both signs of vd
+   * - ``bench/selftest_block.sp``
+     - divider, self-test block and its shifters, the DDA as the load on vcd
+     - the common-mode shift of each push referred to the pins
 
 The bench also runs ``bench/model_threshold.sp``, the whole circuit on transistors (``design/checker_core.spice`` with the extracted DDA) as the rise bench runs it: DC sweeps of vc with 400 mV at the pins, for both signs of vd, with the 1 kΩ sources and the edges read at the pins. It prints each edge from the model and from the transistors, the parameters under ``block_`` names, and ``threshold_error_mv``, the largest \|model − transistors\| of the four edges. It exits non-zero when a simulation fails, a measure or a table is missing, a fit departs from its points by more than 1 mV, or a parameter is not a number. No parameter is fitted to the whole circuit.
 

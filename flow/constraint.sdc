@@ -5,8 +5,9 @@ create_clock -name clk -period 40 [get_ports clk]
 # macro boundary (8 ns). A min delay of 0 stands for a driver that switches right at the
 # clock edge, so output hold and removal of the clear get no credit from outside.
 # en and rst_n stay timed against clk, so that the flow checks recovery and removal at
-# every flop that rst_n & en clears.
-set inputs [get_ports {en rst_n hi lo}]
+# every flop that rst_n & en clears. test, hi, lo and range each enter a two-flop
+# synchroniser, and hi, lo and range also reach the alarms without a flop.
+set inputs [get_ports {en rst_n test hi lo range}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -clock clk -max 8 $inputs
 set_input_delay -clock clk -min 0 $inputs

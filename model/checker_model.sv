@@ -97,7 +97,18 @@ module checker_model #(
   parameter real WIN_LO_ASSERT_NEAR = 4.544e-8,
   parameter real WIN_LO_ASSERT_FAR = 1.0051e-7,
   parameter real WIN_LO_RELEASE_NEAR = 6.4499e-8,
-  parameter real WIN_LO_RELEASE_FAR = 1.424e-7
+  parameter real WIN_LO_RELEASE_FAR = 1.424e-7,
+
+  // RANGE ALARM (bench/range_trip.sp)
+  // Trips of |vd| at the pins on its way out, each side, and the drop back to release
+  parameter real RANGE_TRIP_POS = 0.925,      // V, vd > 0
+  parameter real RANGE_TRIP_NEG = 0.925,      // V, vd < 0
+  parameter real RANGE_HYST = 0.035,          // V
+  parameter real RANGE_DELAY = 1.5e-7,        // s, from the crossing to range at dvdd/2
+
+  // SELF-TEST (bench/selftest_block.sp)
+  parameter real SELFTEST_VCD_UP = 0.2,       // V at vcd while test_up is high
+  parameter real SELFTEST_VCD_DOWN = 0.2      // V at vcd, downward, while test_down is high
 ) (
   input  real  v1,
   input  real  v2,
@@ -105,9 +116,11 @@ module checker_model #(
   input  logic en,
   input  logic clk,
   input  logic rst_n,
+  input  logic test,
   output logic alarm_hi,
   output logic alarm_lo,
-  output logic ready
+  output logic ready,
+  output logic test_fail
 );
 
   localparam real PI = 3.14159265358979;
@@ -125,6 +138,8 @@ module checker_model #(
   logic pd_b;
   logic hi = 1'b0;
   logic lo = 1'b0;
+  logic range = 1'b0;
+  logic test_up, test_down;
   logic gated_hi, gated_lo;
   logic bad = 1'b0;
 
@@ -137,14 +152,17 @@ module checker_model #(
   real delta_hi = 0.0, delta_lo = 0.0;         // rectifier: vc0 - vc_hi, vc_lo - vc0
   real trip_hi = 0.0, trip_lo = 0.0;           // window, vw - vrep at each trip
   real wait_hi = 0.0, wait_lo = 0.0;           // time for which a new decision has stood
+  real wait_range = 0.0;
+  real vd_seen = 0.0;                          // v1d - v2d referred back to the pins
 
   // SEQUENCER
   sequencer logic_part (
-    .clk, .en, .rst_n,
-    .hi, .lo,
+    .clk, .en, .rst_n, .test,
+    .hi, .lo, .range,
     .pd_b, .ready,
     .alarm_hi(gated_hi),
-    .alarm_lo(gated_lo)
+    .alarm_lo(gated_lo),
+    .test_up, .test_down, .test_fail
   );
 
   assign alarm_hi = bad ? 1'bx : gated_hi;
@@ -159,15 +177,16 @@ module checker_model #(
 
   always begin
     #0;
-    if (!(on_rail(v1) && on_rail(v2) && on_rail(vref)) || (^{en, clk, rst_n}) === 1'bx) begin
+    if (!(on_rail(v1) && on_rail(v2) && on_rail(vref)) || (^{en, clk, rst_n, test}) === 1'bx) begin
       if (!bad)
         $error("checker_model: bad input at %0.3f ns: v1 %g, v2 %g, vref %g V (rails 0 to %g V), %s",
-               $realtime, v1, v2, vref, AVDD, $sformatf("en %b, clk %b, rst_n %b", en, clk, rst_n));
+               $realtime, v1, v2, vref, AVDD,
+               $sformatf("en %b, clk %b, rst_n %b, test %b", en, clk, rst_n, test));
       bad = 1'b1;
     end else begin
       bad = 1'b0;
     end
-    @(v1 or v2 or vref or en or clk or rst_n);
+    @(v1 or v2 or vref or en or clk or rst_n or test);
   end
 
   // HELPERS
@@ -236,20 +255,23 @@ module checker_model #(
   endfunction
 
   // ANALOG PATH
-  real x_held, vw_target, step_limit, target_hi, target_lo, vw_at_trip;
-  bit decide_hi, decide_lo;
+  real x_held, vw_target, step_limit, target_hi, target_lo, vw_at_trip, pushed;
+  bit decide_hi, decide_lo, decide_range;
 
   always #(STEP_NS) begin
     if (pd_b !== 1'b1) begin
-      // Power-down: every state back to rest and both decisions low
+      // Power-down: every state back to rest and every decision low
       x = 0.0; u = 0.0; vw_pole = 0.0; vw_rel = 0.0; io_a = 0.0; io_b = 0.0;
-      delta_hi = 0.0; delta_lo = 0.0; wait_hi = 0.0; wait_lo = 0.0;
-      hi = 1'b0; lo = 1'b0;
+      delta_hi = 0.0; delta_lo = 0.0; wait_hi = 0.0; wait_lo = 0.0; wait_range = 0.0;
+      vd_seen = 0.0;
+      hi = 1'b0; lo = 1'b0; range = 1'b0;
     end else if (!bad) begin
       // DIVIDER
+      // The self-test's current into vcd settles through the same lag as the common mode.
       vc = (v1 + v2) / 2.0 - vref;
       vd = v1 - v2;
-      x += (DIV_CM_GAIN * vc + DIV_CM_OFFSET - x) * LAG_CM;
+      pushed = (test_up === 1'b1 ? SELFTEST_VCD_UP : 0.0) - (test_down === 1'b1 ? SELFTEST_VCD_DOWN : 0.0);
+      x += (DIV_CM_GAIN * vc + DIV_CM_OFFSET + pushed - x) * LAG_CM;
       u += (DIV_DIFF_GAIN * vd + DIV_DIFF_OFFSET - u) * LAG_DIFF;
 
       // DDA
@@ -305,6 +327,25 @@ module checker_model #(
                                   : delay(delta_lo, WIN_LO_RELEASE_NEAR, WIN_LO_RELEASE_FAR))) begin
           lo = decide_lo;
           wait_lo = 0.0;
+        end
+      end
+
+      // RANGE
+      // The comparator reads the FDTA's input, so the difference is taken after the divider's
+      // lag and referred back to the pins. A standing alarm holds until |vd| has dropped by the
+      // hysteresis.
+      vd_seen = (u - DIV_DIFF_OFFSET) / DIV_DIFF_GAIN;
+      if (range)
+        decide_range = vd_seen > RANGE_TRIP_POS - RANGE_HYST || vd_seen < -(RANGE_TRIP_NEG - RANGE_HYST);
+      else
+        decide_range = vd_seen > RANGE_TRIP_POS || vd_seen < -RANGE_TRIP_NEG;
+      if (decide_range == range) begin
+        wait_range = 0.0;
+      end else begin
+        wait_range += STEP;
+        if (wait_range >= RANGE_DELAY) begin
+          range = decide_range;
+          wait_range = 0.0;
         end
       end
     end

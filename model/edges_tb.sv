@@ -9,13 +9,14 @@ module edges_tb;
 
   real v1 = 1.65, v2 = 1.65, vref = 1.65;
   logic en = 1'b0, clk = 1'b0, rst_n = 1'b0;
-  logic alarm_hi, alarm_lo, ready;
+  logic test = 1'b0;
+  logic alarm_hi, alarm_lo, ready, test_fail;
 
   checker_model #(
 `include "model_parameters.svh"
   ) dut (
     .v1, .v2, .vref, .en, .clk, .rst_n,
-    .alarm_hi, .alarm_lo, .ready
+    .test, .alarm_hi, .alarm_lo, .ready, .test_fail
   );
 
   always #20 clk = ~clk;

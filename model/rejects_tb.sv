@@ -7,11 +7,12 @@ module rejects_tb;
 
   real v1 = VREF, v2 = VREF, vref = VREF;
   logic en = 1'b0, clk = 1'b0, rst_n = 1'b0;
-  logic alarm_hi, alarm_lo, ready;
+  logic test = 1'b0;
+  logic alarm_hi, alarm_lo, ready, test_fail;
 
   checker_model dut (
     .v1, .v2, .vref, .en, .clk, .rst_n,
-    .alarm_hi, .alarm_lo, .ready
+    .test, .alarm_hi, .alarm_lo, .ready, .test_fail
   );
 
   logic running = 1'b1;
@@ -24,6 +25,7 @@ module rejects_tb;
     vref = VREF;
     en = 1'b1;
     rst_n = 1'b1;
+    test = 1'b0;
     if (!running) clk = 1'b0;
     running = 1'b1;
   endtask
@@ -52,6 +54,7 @@ module rejects_tb;
     v2 = 3.4;            judge("v2_above_avdd");
     vref = -0.01;        judge("vref_below_zero");
     en = 1'bx;           judge("en_unknown");
+    test = 1'bz;         judge("test_floating");
     running = 1'b0;
     clk = 1'bz;          judge("clk_floating");
     rst_n = 1'bx;        judge("rst_n_unknown");

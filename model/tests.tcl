@@ -1,5 +1,5 @@
-# Tests of the model bench's measurements and of the model's refusal of bad inputs, run by
-# 'make model-unit'.
+# Tests of the model bench's measurements, of the model's refusal of bad inputs and of its two
+# modes, run by 'make model-unit'.
 
 package require tcltest
 namespace import ::tcltest::*
@@ -149,6 +149,41 @@ test parameters-not-number "a parameter that is not a number is refused" -body {
   model::parameter_text [dict create FDTA_GM_A NaN]
 } -returnCodes error -match glob -result "parameter FDTA_GM_A = NaN is not a number"
 
+# BLOCK RUNS OF THE TWO MODES
+set range_log {
+Circuit: range trip of the checker core
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+vr_pos_v = 9.312e-01
+vr_neg_v = -9.208e-01
+hyst_pos_mv = 3.41e+01
+hyst_neg_mv = 3.59e+01
+}
+
+test range-figures "the range deck's trips and the mean of its hysteresis" -body {
+  set parameters [model::range_figures $range_log]
+  list [near [dict get $parameters RANGE_TRIP_POS] 0.9312 1e-9] \
+       [near [dict get $parameters RANGE_TRIP_NEG] 0.9208 1e-9] \
+       [near [dict get $parameters RANGE_HYST] 0.035 1e-9]
+} -result {1 1 1}
+
+test range-missing "a range log without its negative trip fails" -body {
+  model::range_figures [string map {"vr_neg_v = -9.208e-01" ""} $range_log]
+} -returnCodes error -result "ngspice printed no vr_neg_v"
+
+test range-hysteresis "a negative hysteresis fails" -body {
+  model::range_figures [string map {"hyst_neg_mv = 3.59e+01" "hyst_neg_mv = -2.0"} $range_log]
+} -returnCodes error -match glob -result "*hysteresis is negative*"
+
+test selftest-figures "the self-test's shifts at the pins give half of each at vcd" -body {
+  set parameters [model::selftest_figures "vt_up_mv = 412.5\nvt_down_mv = -398.0\n"]
+  list [near [dict get $parameters SELFTEST_VCD_UP] 0.20625 1e-9] \
+       [near [dict get $parameters SELFTEST_VCD_DOWN] 0.199 1e-9]
+} -result {1 1}
+
+test selftest-nan "a shift printed as nan fails" -body {
+  model::selftest_figures "vt_up_mv = nan\nvt_down_mv = 400\n"
+} -returnCodes error -result "vt_up_mv = nan is not a number"
+
 # MODEL IN ICARUS
 # With its default parameters, those of tt, the model's edges at 400 mV lie within 10 mV of
 # the specified 100 mV, and both signs of the difference give the same edges.
@@ -172,7 +207,45 @@ test model-rejects "each bad input makes both alarms unknown with one error, the
   list [regexp -all -line {^ERROR:.*bad input} $text] \
        [regexp -all -line {^EPISODE \S+ unknown$} $text] \
        [regexp -all -line {^RECOVERED \S+ yes$} $text] [regexp -line {^DONE} $text]
-} -result {6 6 6 1}
+} -result {7 7 7 1}
+
+# With the default parameters: the self-test passes in 49 edges, a standing decision or code 11
+# skips it, a wrong decision in either phase fails it, and code 11 comes and goes with |vd|.
+test model-modes "both modes in the default model" -body {
+  set folder [file join $scratch modes]
+  file mkdir $folder
+  model::spit [file join $folder model_parameters.svh] ""
+  set modes [model::modes $folder]
+  set wakes {}
+  foreach name {plain selftest selftest_vd standing_hi standing_lo standing_range
+                hi_stuck_low lo_high_in_up lo_stuck_low_in_down range_in_up range_plain} {
+    lappend wakes "$name [dict get $modes $name]"
+  }
+  set steps {}
+  foreach name {out_plus back_plus out_minus back_minus edge_of_spec_plus edge_of_spec_minus} {
+    lassign [dict get $modes $name] alarms waited
+    lappend steps "$name $alarms [expr {$waited >= 0 && $waited <= 500}]"
+  }
+  join [concat $wakes $steps] "\n"
+} -result [join {
+  {plain 25 1 0 00 0 0 0 0}
+  {selftest 49 1 0 00 1 1 0 0}
+  {selftest_vd 49 1 0 00 1 1 0 0}
+  {standing_hi 25 1 0 10 0 0 0 0}
+  {standing_lo 25 1 0 01 0 0 0 0}
+  {standing_range 25 1 0 11 0 0 0 0}
+  {hi_stuck_low 40 0 1 00 1 1 0 0}
+  {lo_high_in_up 40 0 1 00 1 1 0 0}
+  {lo_stuck_low_in_down 34 0 1 00 1 1 0 0}
+  {range_in_up 40 0 1 00 1 1 0 0}
+  {range_plain 25 1 0 00 0 0 0 0}
+  {out_plus 11 1}
+  {back_plus 00 1}
+  {out_minus 11 1}
+  {back_minus 00 1}
+  {edge_of_spec_plus 00 1}
+  {edge_of_spec_minus 00 1}
+} "\n"]
 
 file delete -force $scratch
 set failed $::tcltest::numTests(Failed)

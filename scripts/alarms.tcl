@@ -4,7 +4,12 @@
 source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval alarms {
-  namespace export read_table column pulses decisions after_ready
+  namespace export read_table column pulses decisions after_ready both
+
+  # Range trip limits at the pins: below the lower one the window law holds, above the upper
+  # one the answer is code 11, and a point between them can't be judged.
+  variable range_low 0.85
+  variable range_high 1.0
 }
 
 # READING
@@ -114,9 +119,12 @@ proc alarms::gated {table threshold from to} {
 # DECISIONS
 
 # Each hold ends at start + k*hold. The alarms are sampled just before the end and compared
-# with the window law, taken from the pin voltages at that instant. A point within guard of an
-# edge can't be judged, so it is an error of the bench, not a count.
+# with the window law, taken from the pin voltages at that instant, or with code 11 (both
+# alarms) where |vd| is at or beyond the range trip's upper limit. A point within guard of an
+# edge, or between the range limits, can't be judged, so it is an error of the bench, not a count.
 proc alarms::decisions {table threshold start hold first last guard} {
+  variable range_low
+  variable range_high
   set times [column $table time]
   set vc [column $table vcpin]
   set vd [column $table vdpin]
@@ -128,12 +136,22 @@ proc alarms::decisions {table threshold start hold first last guard} {
     set time [expr {$start + $k * $hold - 20e-9}]
     set common [value_at $times $vc $time]
     set difference [value_at $times $vd $time]
-    set edge [expr {0.125 * abs($difference) + 0.05}]
-    if {abs(abs($common) - $edge) < $guard} {
-      error "point $k (vc [format %.4f $common], vd [format %.4f $difference]) lies within $guard V of an edge"
+    set magnitude [expr {abs($difference)}]
+    set where "point $k (vc [format %.4f $common], vd [format %.4f $difference])"
+    if {$magnitude > $range_low && $magnitude < $range_high} {
+      error "$where lies between the range trip's limits, $range_low and $range_high V, where no answer is defined"
     }
-    set want_hi [expr {$common > $edge}]
-    set want_lo [expr {$common < -$edge}]
+    if {$magnitude >= $range_high} {
+      set want_hi 1
+      set want_lo 1
+    } else {
+      set edge [expr {0.125 * $magnitude + 0.05}]
+      if {abs(abs($common) - $edge) < $guard} {
+        error "$where lies within $guard V of an edge"
+      }
+      set want_hi [expr {$common > $edge}]
+      set want_lo [expr {$common < -$edge}]
+    }
     set got_hi [expr {[value_at $times $alarm_hi $time] > $threshold}]
     set got_lo [expr {[value_at $times $alarm_lo $time] > $threshold}]
     set wrong [expr {$want_hi != $got_hi || $want_lo != $got_lo}]
@@ -190,6 +208,14 @@ proc alarms::after_ready {table threshold from to} {
   return $count
 }
 
+# Code 11 pulses in [from, to): instants where alarm_hi and alarm_lo are both high.
+proc alarms::both {table threshold from to} {
+  set together [lmap high [column $table v(alarm_hi)] low [column $table v(alarm_lo)] {
+    expr {min($high, $low)}
+  }]
+  return [pulses [column $table time] $together $threshold $from $to]
+}
+
 # Times of the upward crossings of a level, interpolated.
 proc alarms::crossings {times values threshold} {
   set found {}
@@ -210,6 +236,7 @@ proc alarms::crossings {times values threshold} {
 # decisions FILE THRESHOLD START HOLD GUARD NAME FIRST LAST [NAME FIRST LAST ...]
 # early FILE THRESHOLD NAME
 # ready FILE THRESHOLD NAME FROM TO [NAME FROM TO ...]: pulses from the first rise of ready after FROM
+# both FILE THRESHOLD NAME FROM TO [NAME FROM TO ...]: code 11 pulses, with or without ready
 # Files are read from SIGNOFF_DIR where it is set.
 
 proc alarms::path {name} {
@@ -272,8 +299,19 @@ proc alarms::main {arguments} {
         puts "$name = [after_ready $table $threshold $from $to]"
       }
     }
+    both {
+      lassign $arguments verb file threshold
+      set table [read_table [path $file]]
+      set triples [lrange $arguments 3 end]
+      if {[llength $triples] == 0 || [llength $triples] % 3} {
+        error "both takes FILE THRESHOLD, then NAME FROM TO triples"
+      }
+      foreach {name from to} $triples {
+        puts "$name = [both $table $threshold $from $to]"
+      }
+    }
     default {
-      error "unknown verb '$verb': pulses, decisions, early or ready"
+      error "unknown verb '$verb': pulses, decisions, early, ready or both"
     }
   }
 }

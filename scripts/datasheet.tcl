@@ -25,7 +25,7 @@ proc datasheet::need {path} {
 proc datasheet::simulate {} {
   variable corners
   variable runs
-  exec signoff sim signoff/datasheet/datasheet.toml plane step wake open_loop \
+  exec signoff sim signoff/datasheet/datasheet.toml plane step wake open_loop range_trip wake_test \
       --corner [join $corners ,] --samples 0 --out $runs >@ stdout 2>@ stderr
 }
 
@@ -144,6 +144,47 @@ proc datasheet::loop_figure {} {
   plot dda_loop 1000,760 $script
 }
 
+# Range alarm against |vd|: the comparator's output swept up and down, both signs, three corners.
+proc datasheet::range_figure {} {
+  variable corners
+  variable colours
+  set plots {}
+  foreach corner $corners {
+    set colour [dict get $colours $corner]
+    set offset [expr {[lsearch $corners $corner] * 1.5}]
+    foreach sign {pos neg} style {1 2} {
+      set up [run_file range_trip $corner range_up_$sign.txt]
+      set down [run_file range_trip $corner range_down_$sign.txt]
+      set title [expr {$sign eq "pos" ? "'$corner'" : "notitle"}]
+      lappend plots "'$up' skip 1 using (abs(\$2)):(\$3 + $offset) with lines lc rgb '$colour' dt $style title $title" \
+          "'$down' skip 1 using (abs(\$2)):(\$3 + $offset) with lines lc rgb '$colour' dt $style notitle"
+    }
+  }
+  set script "set xlabel '|vd| at the pins (V)'\nset ylabel 'range (V), offset 1.5 V a corner'\nset grid\n"
+  append script "set key top left\nset xrange \[0.85:1.0\]\nset title 'Range alarm swept up and down through Vr, vd > 0 solid, vd < 0 dashed'\n"
+  append script "plot [join $plots {, }]\n"
+  plot range_trip 900,560 $script
+}
+
+# Self-test at wake: en, the test phases, the decisions and ready, at tt with vc = +0.8 Vth.
+proc datasheet::selftest_figure {} {
+  set data [run_file wake_test tt wake_test.txt]
+  set script "set multiplot layout 2,1 title 'Wake with test high at tt, vc = +0.8 Vth at vd = 0'\n"
+  append script "set grid\nset xrange \[3.1:5.8\]\nset key outside right\nset ylabel 'V'\n"
+  append script "set lmargin at screen 0.08\nset rmargin at screen 0.76\n"
+  append script "set title 'logic'\nunset xlabel\n"
+  append script "plot '$data' skip 1 using (\$1*1e6):(\$2) with lines lw 2 title 'en', " \
+      "'' skip 1 using (\$1*1e6):(\$6 + 1.5) with lines title 'test_up + 1.5 V', " \
+      "'' skip 1 using (\$1*1e6):(\$7 + 3) with lines title 'test_down + 3 V', " \
+      "'' skip 1 using (\$1*1e6):(\$8 + 4.5) with lines title 'hi + 4.5 V', " \
+      "'' skip 1 using (\$1*1e6):(\$9 + 6) with lines title 'lo + 6 V', " \
+      "'' skip 1 using (\$1*1e6):(\$3 + 7.5) with lines lw 2 title 'ready + 7.5 V'\n"
+  append script "set title 'vw - vrep, the amplified common mode'\nset xlabel 'time (us)'\n"
+  append script "plot '$data' skip 1 using (\$1*1e6):(\$11) with lines lw 2 title 'vw - vrep'\n"
+  append script "unset multiplot\n"
+  plot selftest 1000,760 $script
+}
+
 proc datasheet::main {argv} {
   lassign $argv model_dir
   if {$model_dir eq ""} { error "usage: tclsh scripts/datasheet.tcl MODEL_FOLDER" }
@@ -154,6 +195,8 @@ proc datasheet::main {argv} {
   step_figure
   wake_figure
   loop_figure
+  range_figure
+  selftest_figure
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "datasheet.tcl"} {

@@ -18,7 +18,11 @@ proc read_text {path} {
 }
 
 # FLOW
-# Every run starts clean, so that no figure comes from an older database.
+# Every run starts clean, so that no figure comes from an older database. The run changes
+# into the work folder, so a relative log folder is made absolute first.
+if {[info exists env(SIGNOFF_DIR)]} {
+  set env(SIGNOFF_DIR) [file normalize $env(SIGNOFF_DIR)]
+}
 foreach folder {logs objects reports results} {
   file delete -force [file join $work $folder]
 }

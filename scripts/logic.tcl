@@ -8,7 +8,7 @@ namespace eval logic {
   }
 }
 
-# Instance name of the sequencer in the model's text, for the benches' probes of pd_b, hi and lo
+# Instance name of the sequencer in the model's text, for the benches' probes of its ports
 proc logic::instance {text} {
   regsub -all {/\*.*?\*/} $text " " text
   regsub -all -line {//.*$} $text "" text

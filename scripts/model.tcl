@@ -564,6 +564,51 @@ proc model::window {} {
   return $result
 }
 
+# RANGE ALARM
+# The trips are those of |vd| at the pins on its way out. The negative side may be printed
+# with its sign, and the model takes its size. The hysteresis is the mean of the two sides.
+proc model::range_figures {text} {
+  set figures [printed $text]
+  foreach name {vr_pos_v vr_neg_v hyst_pos_mv hyst_neg_mv} {
+    set value($name) [printed_value $figures $name]
+  }
+  set result [dict create RANGE_TRIP_POS $value(vr_pos_v) RANGE_TRIP_NEG [expr {abs($value(vr_neg_v))}] \
+                RANGE_HYST [expr {($value(hyst_pos_mv) + $value(hyst_neg_mv))/2e3}]]
+  foreach name {RANGE_TRIP_POS RANGE_TRIP_NEG} {
+    if {[dict get $result $name] <= 0.0} {
+      error "the range trip $name is [dict get $result $name] V"
+    }
+  }
+  if {$value(hyst_pos_mv) < 0.0 || $value(hyst_neg_mv) < 0.0} {
+    error "the range comparator's hysteresis is negative ($value(hyst_pos_mv) mV and\
+      $value(hyst_neg_mv) mV)"
+  }
+  return $result
+}
+
+proc model::range {} {
+  return [range_figures [simulate range_trip]]
+}
+
+# SELF-TEST
+# The shifts are printed at the pins, and vcd moves by half of each.
+proc model::selftest_figures {text} {
+  set figures [printed $text]
+  set result [dict create]
+  foreach {name parameter} {vt_up_mv SELFTEST_VCD_UP vt_down_mv SELFTEST_VCD_DOWN} {
+    set shift [expr {abs([printed_value $figures $name])}]
+    if {$shift == 0.0} {
+      error "the self-test does not move the common mode ($name = 0)"
+    }
+    dict set result $parameter [expr {$shift/2e3}]
+  }
+  return $result
+}
+
+proc model::selftest {} {
+  return [selftest_figures [simulate selftest_block]]
+}
+
 # MODEL IN ICARUS
 
 # The parameters of the model as a list of named values for its instance.
@@ -647,6 +692,30 @@ proc model::edges {folder differences} {
   return $result
 }
 
+# Wakes with and without the self-test, forced failures and code 11: a dict of case name ->
+# {edges ready test_fail alarms up down both leak} for the wakes, name -> {alarms ns} for the
+# range steps, and phases -> {hi_ns lo_ns quiet_ns}.
+proc model::modes {folder} {
+  set text [icarus modes_tb $folder]
+  set result [dict create]
+  set pattern {^WAKE (\S+) edges (\d+) ready (\S) test_fail (\S) alarms (\S+) up (\S) down (\S) both (\S) leak (\S)$}
+  foreach {whole name edges ready fail alarms up down both leak} [regexp -all -inline -line $pattern $text] {
+    dict set result $name [list $edges $ready $fail $alarms $up $down $both $leak]
+  }
+  foreach {whole name alarms waited} [regexp -all -inline -line {^RANGE (\S+) alarms (\S+) after (\S+) ns$} $text] {
+    dict set result $name [list $alarms $waited]
+  }
+  set pattern {^PHASES hi (\S+) ns after test_up, lo (\S+) ns after test_down, both low (\S+) ns after it$}
+  if {![regexp -line $pattern $text -> hi lo quiet]} {
+    error "the modes bench printed no phase timing"
+  }
+  dict set result phases [list $hi $lo $quiet]
+  if {[dict size $result] != 18} {
+    error "the modes bench gave [dict size $result] of 18 cases"
+  }
+  return $result
+}
+
 # WHOLE CIRCUIT
 # Both edges at +400 mV and -400 mV at the pins: a list of {sign side vth_mv vd_mv}.
 proc model::transistors {} {
@@ -709,6 +778,11 @@ proc model::printed_parameters {} {
     block_window_lo_release_near_ns WIN_LO_RELEASE_NEAR 1e9 ns
     block_window_lo_release_far_ns  WIN_LO_RELEASE_FAR  1e9 ns
     block_lshift_delay_ns          lshift_delay        1e9  ns
+    block_range_trip_pos_v         RANGE_TRIP_POS      1    V
+    block_range_trip_neg_v         RANGE_TRIP_NEG      1    V
+    block_range_hyst_mv            RANGE_HYST          1e3  mV
+    block_selftest_vcd_up_mv       SELFTEST_VCD_UP     1e3  mV
+    block_selftest_vcd_down_mv     SELFTEST_VCD_DOWN   1e3  mV
   }
 }
 
@@ -725,7 +799,7 @@ proc model::bench {} {
 
   # BLOCK RUNS
   set parameters [dict create AVDD $::env(SIGNOFF_VDD)]
-  foreach block {divider dda fdta rectifier window} {
+  foreach block {divider dda fdta rectifier window range selftest} {
     set parameters [dict merge $parameters [$block]]
   }
   spit [file join $folder model_parameters.svh] [parameter_text $parameters]
@@ -753,6 +827,27 @@ proc model::bench {} {
     set worst [expr {max($worst, abs($model_mv - $transistor_mv))}]
   }
   puts "threshold_error_mv = [format %.4f $worst]"
+
+  # BOTH MODES AT THE CORNER
+  # A time that did not come is left unprinted, so that a row on it fails.
+  set modes [modes $folder]
+  lassign [dict get $modes selftest] edges ready failed
+  puts "model_selftest_failed = $failed"
+  if {$ready} {
+    puts "model_selftest_wake_edges = $edges"
+  }
+  foreach figure {model_selftest_hi_ns model_selftest_lo_ns model_selftest_quiet_ns} \
+          value [dict get $modes phases] {
+    if {$value >= 0} {
+      puts "$figure = $value"
+    }
+  }
+  foreach {figure name} {model_range_on_ns out_plus model_range_off_ns back_plus} {
+    set waited [lindex [dict get $modes $name] 1]
+    if {$waited >= 0} {
+      puts "$figure = $waited"
+    }
+  }
   puts "bench_seconds = [format %.1f [expr {([clock milliseconds] - $started)/1000.0}]]"
 }
 

@@ -64,6 +64,40 @@ test decisions-near-edge "a point inside the guard band is an error of the bench
   alarms::decisions [case near_edge.txt] 0.5 0 1e-6 1 1 0.01
 } -returnCodes error -match glob -result "*within 0.01 V of an edge*"
 
+# RANGE
+# Points: 0.84 V quiet (right), -0.84 V with code 11 below the range (wrong), 1.02 V with code 11
+# (right), -1.02 V with alarm_hi alone (wrong), 0.92 V between the range limits (no answer).
+test decisions-range "code 11 is wanted at or beyond the range's upper limit and wrong below its lower one" -body {
+  lassign [alarms::decisions [case range_decisions.txt] 0.5 0 1e-6 1 4 0.01] errors report
+  list $errors [lmap line $report {lrange $line 3 end}]
+} -result {2 {{0 0 0 0 0} {0 0 1 1 1} {1 1 1 1 0} {1 1 1 0 1}}}
+
+test decisions-between-range "a point between the range limits can't be judged" -body {
+  alarms::decisions [case range_decisions.txt] 0.5 0 1e-6 5 5 0.01
+} -returnCodes error -match glob -result "*between the range trip's limits*"
+
+# Two instants with both alarms high, one at 1.5 us with alarm_hi first and one at 3.1 us with
+# alarm_lo first; the alarms' own pulses are three.
+test both-known "code 11 pulses are counted whichever alarm rises first" -body {
+  list [alarms::both [case code11.txt] 0.5 0 4e-6] [alarms::both [case code11.txt] 0.5 0 2e-6] \
+    [alarms::both [case code11.txt] 0.5 2e-6 4e-6]
+} -result {2 1 1}
+
+test both-level-at-start "code 11 standing when the window opens is one pulse" -body {
+  alarms::both [case code11.txt] 0.5 1.6e-6 1.8e-6
+} -result 1
+
+test both-command "the command prints one figure for each window, and refuses a missing one" -body {
+  set ::env(SIGNOFF_DIR) [file join $::here cases]
+  alarms::main [list both code11.txt 0.5 first 0 2e-6 second 2e-6 4e-6]
+  catch {alarms::main [list both code11.txt 0.5 first 0]} message
+  puts $message
+} -output "first = 1\nsecond = 1\nboth takes FILE THRESHOLD, then NAME FROM TO triples\n"
+
+test both-no-column "a table without alarm_lo fails" -body {
+  alarms::both [case decisions_no_lo.txt] 0.5 0 1e-6
+} -returnCodes error -match glob -result "*no column v(alarm_lo)*"
+
 # EARLY ALARMS
 # One pulse before ready in the first enable cycle, two in the second; the valid alarm at ready is not early.
 test early-until-ready "pulses between each rise of en and ready are counted, not the valid alarm at ready" -body {

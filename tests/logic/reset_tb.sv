@@ -8,6 +8,7 @@ module reset_tb;
   localparam real PERIOD = 40.0;     // 25 MHz
   localparam real VREF = 1.65;
   localparam real FAR = 0.3;         // six times the window's half-width at vd = 0
+  localparam real OUT_OF_RANGE = 1.2; // V of vd, beyond the range trip
   localparam real ASSERT_AT = 413.0;
   localparam real RELEASE_AT = 813.0;
   localparam real ENABLE_AT = 913.0;
@@ -47,11 +48,15 @@ module reset_tb;
   endtask
 
   task automatic judge(input string where, input logic alarm_hi, input logic alarm_lo,
-                       input logic ready, input logic pd_b);
+                       input logic ready, input logic pd_b, input logic test_up,
+                       input logic test_down, input logic test_fail);
     judge_one(where, "alarm_hi", alarm_hi);
     judge_one(where, "alarm_lo", alarm_lo);
     judge_one(where, "ready", ready);
     judge_one(where, "pd_b", pd_b);
+    judge_one(where, "test_up", test_up);
+    judge_one(where, "test_down", test_down);
+    judge_one(where, "test_fail", test_fail);
   endtask
 
   logic clk_running = 1'b0;
@@ -70,9 +75,9 @@ module reset_tb;
     endcase
   endfunction
 
-  function automatic string case_name(input int enable, input int clock);
+  function automatic string case_name(input int enable, input int clock, input int tested);
     string name;
-    name = enable ? "en low in reset, clock " : "en high, clock ";
+    name = {enable ? "en low in reset, " : "en high, ", tested ? "test high, clock " : "test low, clock "};
     case (clock)
       0: return {name, "running"};
       1: return {name, "stopped low"};
@@ -82,40 +87,46 @@ module reset_tb;
   endfunction
 
   // MODEL
-  // Every mix of en, clock and vc inside, above and below the window.
+  // Every mix of en, clock, test and vc inside, above and below the window, and a difference
+  // beyond the range trip.
   for (genvar enable = 0; enable < ENABLES; enable++) begin : model_en
     for (genvar clock = 0; clock < STATES; clock++) begin : model_clock
-      for (genvar place = 0; place < 3; place++) begin : model_vc
-        localparam real VC = place == 0 ? 0.0 : place == 1 ? FAR : -FAR;
-        real v1 = VREF + VC, v2 = VREF + VC, vref = VREF;
-        logic en = 1'b1, rst_n = 1'b1;
-        logic alarm_hi, alarm_lo, ready;
-        wire clk = clock_of(clock, clk_running, clk_to_reset);
-        string where;
+      for (genvar tested = 0; tested < 2; tested++) begin : model_test
+        for (genvar place = 0; place < 4; place++) begin : model_vc
+          localparam real VC = place == 1 ? FAR : place == 2 ? -FAR : 0.0;
+          localparam real VD = place == 3 ? OUT_OF_RANGE : 0.0;
+          real v1 = VREF + VC + VD / 2.0, v2 = VREF + VC - VD / 2.0, vref = VREF;
+          logic en = 1'b1, rst_n = 1'b1, test = tested;
+          logic alarm_hi, alarm_lo, ready, test_fail;
+          wire clk = clock_of(clock, clk_running, clk_to_reset);
+          string where;
 
-        checker_model dut (.v1, .v2, .vref, .en, .clk, .rst_n, .alarm_hi, .alarm_lo, .ready);
+          checker_model dut (.v1, .v2, .vref, .en, .clk, .rst_n, .test,
+                             .alarm_hi, .alarm_lo, .ready, .test_fail);
 
-        initial begin
-          where = $sformatf("model with %s, vc %0.1f V:", case_name(enable, clock), VC);
-          cases++;
-          #(BEFORE);
-          if (dut.`SEQUENCER_INSTANCE.ready !== 1'bx) begin
-            known_at_power_up++;
-            $display("NOT UNKNOWN at power-up: %s ready is %b", where, dut.`SEQUENCER_INSTANCE.ready);
-          end
-          #(ASSERT_AT - BEFORE);
-          rst_n = 1'b0;
-          if (enable) en = 1'b0;
-          #(RELEASE_AT - ASSERT_AT);
-          rst_n = 1'b1;
-          #(ENABLE_AT - RELEASE_AT);
-          en = 1'b1;
-        end
-
-        for (genvar instant = 0; instant < INSTANTS; instant++) begin : check
           initial begin
-            #(instant_at(instant));
-            judge(where, alarm_hi, alarm_lo, ready, dut.`SEQUENCER_INSTANCE.pd_b);
+            where = $sformatf("model with %s, vc %0.1f V, vd %0.1f V:", case_name(enable, clock, tested), VC, VD);
+            cases++;
+            #(BEFORE);
+            if (dut.`SEQUENCER_INSTANCE.ready !== 1'bx) begin
+              known_at_power_up++;
+              $display("NOT UNKNOWN at power-up: %s ready is %b", where, dut.`SEQUENCER_INSTANCE.ready);
+            end
+            #(ASSERT_AT - BEFORE);
+            rst_n = 1'b0;
+            if (enable) en = 1'b0;
+            #(RELEASE_AT - ASSERT_AT);
+            rst_n = 1'b1;
+            #(ENABLE_AT - RELEASE_AT);
+            en = 1'b1;
+          end
+
+          for (genvar instant = 0; instant < INSTANTS; instant++) begin : check
+            initial begin
+              #(instant_at(instant));
+              judge(where, alarm_hi, alarm_lo, ready, dut.`SEQUENCER_INSTANCE.pd_b,
+                    dut.`SEQUENCER_INSTANCE.test_up, dut.`SEQUENCER_INSTANCE.test_down, test_fail);
+            end
           end
         end
       end
@@ -123,39 +134,43 @@ module reset_tb;
   end
 
   // SEQUENCER ALONE
-  // Every mix of en, clock and the decisions hi and lo.
+  // Every mix of en, clock, test and the decisions hi, lo and range.
   for (genvar enable = 0; enable < ENABLES; enable++) begin : alone_en
     for (genvar clock = 0; clock < STATES; clock++) begin : alone_clock
-      for (genvar decisions = 0; decisions < 4; decisions++) begin : alone_decisions
-        logic en = 1'b1, rst_n = 1'b1;
-        logic hi = decisions[1], lo = decisions[0];
-        logic pd_b, ready, alarm_hi, alarm_lo;
-        wire clk = clock_of(clock, clk_running, clk_to_reset);
-        string where;
+      for (genvar tested = 0; tested < 2; tested++) begin : alone_test
+        for (genvar decisions = 0; decisions < 8; decisions++) begin : alone_decisions
+          logic en = 1'b1, rst_n = 1'b1, test = tested;
+          logic hi = decisions[2], lo = decisions[1], range = decisions[0];
+          logic pd_b, ready, alarm_hi, alarm_lo, test_up, test_down, test_fail;
+          wire clk = clock_of(clock, clk_running, clk_to_reset);
+          string where;
 
-        sequencer dut (.clk, .en, .rst_n, .hi, .lo, .pd_b, .ready, .alarm_hi, .alarm_lo);
+          sequencer dut (.clk, .en, .rst_n, .test, .hi, .lo, .range, .pd_b, .ready,
+                         .alarm_hi, .alarm_lo, .test_up, .test_down, .test_fail);
 
-        initial begin
-          where = $sformatf("sequencer with %s, hi %b lo %b:", case_name(enable, clock), hi, lo);
-          cases++;
-          #(BEFORE);
-          if (ready !== 1'bx) begin
-            known_at_power_up++;
-            $display("NOT UNKNOWN at power-up: %s ready is %b", where, ready);
-          end
-          #(ASSERT_AT - BEFORE);
-          rst_n = 1'b0;
-          if (enable) en = 1'b0;
-          #(RELEASE_AT - ASSERT_AT);
-          rst_n = 1'b1;
-          #(ENABLE_AT - RELEASE_AT);
-          en = 1'b1;
-        end
-
-        for (genvar instant = 0; instant < INSTANTS; instant++) begin : check
           initial begin
-            #(instant_at(instant));
-            judge(where, alarm_hi, alarm_lo, ready, pd_b);
+            where = $sformatf("sequencer with %s, hi %b lo %b range %b:", case_name(enable, clock, tested),
+                              hi, lo, range);
+            cases++;
+            #(BEFORE);
+            if (ready !== 1'bx) begin
+              known_at_power_up++;
+              $display("NOT UNKNOWN at power-up: %s ready is %b", where, ready);
+            end
+            #(ASSERT_AT - BEFORE);
+            rst_n = 1'b0;
+            if (enable) en = 1'b0;
+            #(RELEASE_AT - ASSERT_AT);
+            rst_n = 1'b1;
+            #(ENABLE_AT - RELEASE_AT);
+            en = 1'b1;
+          end
+
+          for (genvar instant = 0; instant < INSTANTS; instant++) begin : check
+            initial begin
+              #(instant_at(instant));
+              judge(where, alarm_hi, alarm_lo, ready, pd_b, test_up, test_down, test_fail);
+            end
           end
         end
       end

@@ -7,15 +7,20 @@ The window is made by the adaptive window comparator of Stratigopoulos and Makri
 ```
  v1 ──┐               vcd  ┌────── dda ──────┐ vw   ┌──── window ─────┐ hi_hv ┌───────────┐ hi  ┌───────────┐
  v2 ──┼─ divider ─────────►│ (vcd − vref)    ├─────►│ inv_hi  inv_lo  ├──────►│ lshift_dn ├────►│ sequencer ├─► alarm_hi
- vref ┘    │ v1d v2d       │ − (fb − vrep)   │      │ replica ► vrep  ├──────►│ ×2        ├────►│ (Icarus)  ├─► alarm_lo
-           │               │ string vo..vrep │      └──▲───────▲──────┘ lo_hv └───────────┘ lo  │           ├─► ready
-           │               └ tap_g2 tap_g4 tap_g8 fb  vc_hi   vc_lo ◄── vc0                     │           │
-           └──► fdta ─ ia± ib± ─► rectifier ──────────┘───────┘                  en clk rst_n ─►│           │
- ibias ──► bias ─ nbias pbias ─► every block ◄── pd_hv pd_hv_b ◄── lshift_up ◄──── pd_b ◄──────┘
+ vref ┘    │ v1d v2d  ▲    │ − (fb − vrep)   │      │ replica ► vrep  ├──────►│ ×3        ├────►│ (Icarus)  ├─► alarm_lo
+           │          │    │ string vo..vrep │      └──▲───────▲──────┘ lo_hv │           │ lo  │           ├─► ready
+           │          │    └ tap_g2 tap_g4 tap_g8 fb  vc_hi   vc_lo ◄── vc0   │           │     │           ├─► test_fail
+           ├──► fdta ─┼ ia± ib± ─► rectifier ──────────┘───────┘              │           │range│           │
+           │     └────┼ ic± ─► range ────────────────────────────── range_hv ►│           ├────►│           │◄─ en clk rst_n test
+           │          └─ selftest ◄── up_hv down_hv ◄── lshift_up ×2 ◄─── test_up test_down ────┤           │
+ ibias ──► bias ─ nbias pbias ─► every block ◄── pd_hv pd_hv_b ◄── lshift_up ◄── pd_b ──────────┤           │
+                                                                                                └───────────┘
 ```
 The divider hands the DDA vcd = vref + vc/2 and the FDTA v1d − v2d = 0.4·(v1 − v2). With fb strapped to tap_g4 the DDA gives vo = vrep + 4·vc, and the window reads its string 12 units above vrep, at vw = vrep + 3·vc. The FDTA and the rectifier make vc_hi = vc0 − Rv·(I0 + |Io|) and vc_lo = vc0 + Rv·(I0 + |Io|), which set the trips at vrep ± 3·Vth. The sequencer holds the alarms low for 23 clock cycles after it releases power-down, 1.2 times the slowest block's settling or more.
 
-The DDA has no output buffer, which the specification names after its Miller stage. At 3.0 V an nMOS follower tops out near 1.5 V and a pMOS follower bottoms out near 1.15 V, while vo must cover vrep ± 0.8 V (about 0.4 V to 2.15 V at slow_cold), so the common-source Miller stage drives the string itself. The DDA with its string, the divider, the window, the bias and both level shifters are drawn in Magic, one script a block in `layout/`, and every checker bench simulates their extraction. The FDTA and the rectifier are still schematics.
+Two modes lie beyond the specification and change no decision inside its range. When |v1 − v2| passes the range trip Vr (about 0.92 V), both alarms rise together (code 11), from a third output stage of the FDTA compared in current with a reference made like I0 (`design/range.sch`). With `test` high at enable, the sequencer checks the alarm path before ready by switching a current into vcd (`design/selftest.sch`) that pushes the common mode seen by the DDA down and then up by about 0.4 V at the pins, and raises `test_fail` if lo alone and then hi alone do not follow. doc/datasheet.rst gives the output codes and the sequence.
+
+The DDA has no output buffer, which the specification names after its Miller stage. At 3.0 V an nMOS follower tops out near 1.5 V and a pMOS follower bottoms out near 1.15 V, while vo must cover vrep ± 0.8 V (about 0.4 V to 2.15 V at slow_cold), so the common-source Miller stage drives the string itself. The DDA with its string, the divider, the window, the bias and both level shifters are drawn in Magic, one script a block in `layout/`, and every checker bench simulates their extraction. The FDTA, the rectifier and the two mode blocks are still schematics.
 
 ## Ports
 
@@ -26,7 +31,9 @@ The DDA has no output buffer, which the specification names after its Miller sta
 | ibias | in | avdd | 10 µA bias current into the macro; clamped to avdd in power-down |
 | fb, tap_g2, tap_g4, tap_g8 | analog | avdd | DDA feedback input and string taps; fb on tap_g4 gives the specified window |
 | en, clk, rst_n | in | dvdd | enable, 25 MHz clock, the host's power-on reset (low clears the sequencer) |
-| alarm_hi, alarm_lo, ready | out | dvdd | alarms, low until ready |
+| test | in | dvdd | high from en until ready runs the self-test at wake |
+| alarm_hi, alarm_lo, ready | out | dvdd | alarms, low until ready; both high (code 11) while \|v1 − v2\| is beyond the range trip |
+| test_fail | out | dvdd | the self-test at wake failed; ready stays low until en or rst_n falls |
 | avdd, avss, dvdd, dvss | supply | | 3.3 V and 1.2 V rails |
 
 ## Results
@@ -142,12 +149,12 @@ Targets outside the test command:
 
 | Folder | What is in it |
 |---|---|
-| design/ | xschem leaf schematics, one block a file; `checker_core.spice` joins them, `checker.spice` adds the sequencer through d_cosim |
+| design/ | xschem leaf schematics, one block a file, `range.sch` and `selftest.sch` for the two modes; `checker_core.spice` joins them, `checker.spice` adds the sequencer through d_cosim |
 | layout/ | one Magic script a drawn block (`dda.tcl`, `divider.tcl`, `window.tcl`, `bias.tcl`, `lshift_dn.tcl`, `lshift_up.tcl`), `geometry.tcl`, the drawing procedures they share, and `picture.py`, which makes each layout's PNG for the datasheet |
 | rtl/ | `sequencer.sv` |
 | model/ | `checker_model.sv`, the real-number model of the whole checker, its Icarus benches and tests |
 | flow/ | the OpenROAD flow's configuration, constraints and timing report for the sequencer |
-| bench/ | ngspice testbenches, one for each row of the specification and of the project's own rows; `model_*.sp`, the model's block runs; `plane.sp`, the transistor trip boundary for the datasheet; `open_loop.sp`, the DDA's loop opened at vo; `settle.sp`, the blocks' settling that sets the wake count; one deck for each drawn block's own row |
+| bench/ | ngspice testbenches, one for each row of the specification and of the project's own rows; `model_*.sp`, the model's block runs; `plane.sp`, the transistor trip boundary for the datasheet; `open_loop.sp`, the DDA's loop opened at vo; `settle.sp`, the blocks' settling that sets the wake count; `range_trip.sp`, `range_step.sp`, `wake_test.sp`, `wake_standing.sp` and `selftest_block.sp`, the two modes; one deck for each drawn block's own row |
 | scripts/ | `alarms.tcl`, the alarm counts and decision checks on the waveforms that the benches write; `mirrors.tcl`, which runs the bias start-up bench on the devices of the netlist in hand; `open_loop.tcl`, which opens the DDA at vo in the netlist in hand for `open_loop.sp`; `model.tcl`, the model bench and its records; `logic.tcl`, the sequencer's bench and reset test; `flow.tcl`, the OpenROAD flow; `datasheet.tcl` and `results.tcl`, the datasheet's figures and the results tables; `files.tcl`, the file reader they share |
 | signoff/ | configurations (`checker.toml`, one for each drawn block with `corners/analog.toml`, `crossings/` for `make crossings` and `datasheet/datasheet.toml` for `make datasheet`), locked limits, pending list |
 | tests/ | tests of the scripts and their cases; `logic/`, the sequencer's bench and reset test; `faults/`, the planted faults |
