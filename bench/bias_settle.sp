@@ -36,8 +36,8 @@ xdda vcd vref fb vrep vo vw tap_g2 fb tap_g8 nbias pbias pd_hv pd_hv_b avdd 0 dd
 xfdta v1d v2d ia_p ia_n ib_p ib_n ic_p ic_n nbias pbias pd_hv pd_hv_b avdd 0 fdta
 xrectifier ia_p ia_n ib_p ib_n vref vc0 vc_hi vc_lo nbias pbias pd_hv pd_hv_b avdd 0 rectifier
 xwindow vw vc_hi vc_lo vc0 vrep hi_hv lo_hv nbias pbias pd_hv pd_hv_b avdd 0 window
-xrange ic_p ic_n vref range_hv nbias pbias pd_hv pd_hv_b avdd 0 range
-xselftest vcd 0 avdd 0 avdd nbias pbias avdd 0 selftest
+xrange ic_p ic_n vref range_hv nbias pmode pd_hv pd_hv_b avdd 0 range
+xselftest vcd 0 avdd 0 avdd nbias pmode avdd 0 selftest
 
 .option method=gear reltol=1e-4
 .control

@@ -82,7 +82,10 @@ foreach point $points
 
   * TRIP SEARCH
   * A coarse sweep finds the crossing and a fine one around it pins it down, since the
-  * inverter's gain makes its output steep in vc.
+  * inverter's gain makes its output steep in vc. The three macros share vcm, so one sweep
+  * of vcm searches all three at once: the coarse sweep with each vcommon at 0, the fine one
+  * with each vcommon at its own coarse crossing. The macros have ideal supplies and their own
+  * host sources, so none loads another.
   if $point = 0
     set name = zero
     alter vcommon2 dc = 0
@@ -96,15 +99,22 @@ foreach point $points
       set name = lower
       set stage = l1
     end
+    alter vcommon2 dc = 0
+    alter vcommon4 dc = 0
+    alter vcommon8 dc = 0
+    dc vcm 1.35 1.95 5m
+    set coarse_plot = $curplot
     foreach tap 2 4 8
-      dc vcommon$tap -0.3 0.3 5m
-      let miss = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
-      meas dc coarse when miss=0 fall=1
-      let low = coarse - 6m
-      let high = coarse + 6m
-      dc vcommon$tap $&low $&high 100u
-      let miss = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
-      meas dc vc_trip when miss=0 fall=1
+      let miss_{$tap} = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
+      meas dc coarse_{$tap} when miss_{$tap}=0 fall=1
+      let shift = coarse_{$tap} - 1.65
+      alter vcommon$tap dc = $&shift
+    end
+    dc vcm 1.644 1.656 100u
+    foreach tap 2 4 8
+      let miss_{$tap} = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
+      meas dc fine_{$tap} when miss_{$tap}=0 fall=1
+      let vc_trip = {$coarse_plot}.coarse_{$tap} + fine_{$tap} - 2*1.65
       alter vcommon$tap dc = $&vc_trip
       let vc_trip_mv = vc_trip*1e3
       echo tap_g$tap $name trip, output $offset V above vw

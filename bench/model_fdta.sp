@@ -39,7 +39,7 @@ xw_vc0 vc0 0 cparasitic c=20f
 xw_vrep vrep 0 cparasitic c=40f
 
 * RANGE BLOCK ON STAGE C
-xrange ic_p ic_n vref range_hv nbias pbias pd_hv pd_hv_b avdd 0 range
+xrange ic_p ic_n vref range_hv nbias pmode pd_hv pd_hv_b avdd 0 range
 xw_ic_p ic_p 0 cparasitic c=15f
 xw_ic_n ic_n 0 cparasitic c=15f
 

@@ -22,6 +22,9 @@ xload_lo lo 0 cparasitic c=20f
 xload_range range 0 cparasitic c=20f
 
 .option method=gear reltol=1e-4
+* The comparator's positive feedback makes each trip a fold of the DC curve, where Newton
+* needs more than the default 50 iterations to land on the other branch.
+.option itl2=200
 .control
 save v(v1) v(v2) v(range) v(dvdd)
 set wr_singlescale

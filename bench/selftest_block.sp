@@ -44,7 +44,10 @@ xshift_up test_up up_hv_b up_hv avdd 0 dvdd 0 lshift_up
 xshift_down test_down down_hv_b down_hv avdd 0 dvdd 0 lshift_up
 vprobe vcd vcd_block 0
 vsupply avdd avdd_block 0
-xselftest vcd_block up_hv up_hv_b down_hv down_hv_b nbias pbias avdd_block 0 selftest
+xselftest vcd_block up_hv up_hv_b down_hv down_hv_b nbias pmode avdd_block 0 selftest
+* The range block makes pmode, the source's gate; its inputs from stage C are left open,
+* where its class-AB diodes hold them at their standby.
+xrange ic_p ic_n vref range_hv nbias pmode pd_hv pd_hv_b avdd 0 range
 
 * BIAS
 xshift_pd pd_b pd_hv pd_hv_b avdd 0 dvdd 0 lshift_up
@@ -67,6 +70,9 @@ xw_pd pd_hv 0 cparasitic c=60f
 xw_pd_b pd_hv_b 0 cparasitic c=60f
 xw_nbias nbias 0 cparasitic c=50f
 xw_pbias pbias avdd cparasitic c=50f
+xw_pmode pmode avdd cparasitic c=20f
+xw_ic_p ic_p 0 cparasitic c=15f
+xw_ic_n ic_n 0 cparasitic c=15f
 
 .option method=gear reltol=1e-4
 .control

@@ -10,8 +10,8 @@ xrectifier ia_p ia_n ib_p ib_n vref vc0 vc_hi vc_lo nbias pbias pd_hv pd_hv_b av
 xwindow vw vc_hi vc_lo vc0 vrep hi_hv lo_hv nbias pbias pd_hv pd_hv_b avdd avss window
 
 * MODES
-xrange ic_p ic_n vref range_hv nbias pbias pd_hv pd_hv_b avdd avss range
-xselftest vcd up_hv up_hv_b down_hv down_hv_b nbias pbias avdd avss selftest
+xrange ic_p ic_n vref range_hv nbias pmode pd_hv pd_hv_b avdd avss range
+xselftest vcd up_hv up_hv_b down_hv down_hv_b nbias pmode avdd avss selftest
 
 * LEVEL SHIFTERS
 xshift_hi hi_hv hi avdd avss dvdd dvss lshift_dn
@@ -39,6 +39,7 @@ xw_ib_p ib_p avss cparasitic c=15f
 xw_ib_n ib_n avss cparasitic c=15f
 xw_ic_p ic_p avss cparasitic c=15f
 xw_ic_n ic_n avss cparasitic c=15f
+xw_pmode pmode avdd cparasitic c=20f
 xw_vc_hi vc_hi avss cparasitic c=20f
 xw_vc_lo vc_lo avss cparasitic c=20f
 xw_vc0 vc0 avss cparasitic c=20f

@@ -9,7 +9,7 @@ C {ipin.sym} -600 -370 0 0 {name=p2 lab=ic_n}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=vref}
 C {opin.sym} -600 -310 0 0 {name=p4 lab=range_hv}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=nbias}
-C {ipin.sym} -600 -250 0 0 {name=p6 lab=pbias}
+C {opin.sym} -600 -250 0 0 {name=p6 lab=pmode}
 C {ipin.sym} -600 -220 0 0 {name=p7 lab=pd_hv}
 C {ipin.sym} -600 -190 0 0 {name=p8 lab=pd_hv_b}
 C {iopin.sym} -600 -160 0 0 {name=p9 lab=avdd}
@@ -17,10 +17,10 @@ C {iopin.sym} -600 -130 0 0 {name=p10 lab=avss}
 T {pre-bias replica of the rectifier's, xr = gp + Vsg(MPR) near 1.35 V} -60 -390 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MR0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pmode}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=avdd}
-T {half a pbias unit, 1 uA through the replica} 190 -310 0 0 0.25 0.25 {}
+T {half a pmode unit, 1 uA through the replica} 190 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -190 0 0 {name=MNR l=1u w=128u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l5 sig_type=std_logic lab=gn}
 C {lab_pin.sym} -20 -190 0 0 {name=l6 sig_type=std_logic lab=gn}
@@ -94,10 +94,10 @@ C {lab_pin.sym} 2620 -300 0 1 {name=l52 sig_type=std_logic lab=avdd}
 T {half of MI3A, (I_R - 4 uA)/2, sourced straight into cmp} 2790 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -190 0 0 {name=MRB l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -220 0 1 {name=l53 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2580 -190 0 0 {name=l54 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2580 -190 0 0 {name=l54 sig_type=std_logic lab=pmode}
 C {lab_pin.sym} 2620 -160 0 1 {name=l55 sig_type=std_logic lab=cmp}
 C {lab_pin.sym} 2620 -190 0 1 {name=l56 sig_type=std_logic lab=avdd}
-T {one pbias unit restores the 2 uA} 2790 -200 0 0 0.25 0.25 {}
+T {one pmode unit restores the 2 uA, and tracks MIB1 on the same gate} 2790 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -80 0 0 {name=MRH l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -110 0 1 {name=l57 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2580 -80 0 0 {name=l58 sig_type=std_logic lab=xi1}
@@ -153,13 +153,13 @@ C {lab_pin.sym} 3920 250 0 1 {name=l92 sig_type=std_logic lab=avss}
 T {I_R = 0.804 (vref - vtap)/Rdeg from a copy of the FDTA core} -60 810 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MIB1 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l93 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 900 0 0 {name=l94 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 900 0 0 {name=l94 sig_type=std_logic lab=pmode}
 C {lab_pin.sym} 20 930 0 1 {name=l95 sig_type=std_logic lab=xi1}
 C {lab_pin.sym} 20 900 0 1 {name=l96 sig_type=std_logic lab=avdd}
 T {FDTA followers, 4 uA} 190 890 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1010 0 0 {name=MIB2 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 980 0 1 {name=l97 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 1010 0 0 {name=l98 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 1010 0 0 {name=l98 sig_type=std_logic lab=pmode}
 C {lab_pin.sym} 20 1040 0 1 {name=l99 sig_type=std_logic lab=xi2}
 C {lab_pin.sym} 20 1010 0 1 {name=l100 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1120 0 0 {name=MI1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -597,3 +597,22 @@ C {lab_pin.sym} 2080 2290 0 0 {name=l386 sig_type=std_logic lab=pd_hv_b}
 C {lab_pin.sym} 2120 2320 0 1 {name=l387 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2120 2290 0 1 {name=l388 sig_type=std_logic lab=avss}
 T {cuts both strings in power-down} 2290 2280 0 0 0.25 0.25 {}
+T {local pMOS bias, pmode: a copy of pbias at the same current density, so that the range's pMOS copies and the self-test source hang 118 um2 of gate on pmode and not on pbias, whose wake they slowed by 40 ns} -60 -790 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MPM l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=l900 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 -700 0 0 {name=l901 sig_type=std_logic lab=pmode}
+C {lab_pin.sym} 20 -670 0 1 {name=l902 sig_type=std_logic lab=pmode}
+C {lab_pin.sym} 20 -700 0 1 {name=l903 sig_type=std_logic lab=avdd}
+T {diode, half a pbias unit: 1 uA sets 4u/2u at pbias's density} 190 -710 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -590 0 0 {name=MNM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -620 0 1 {name=l904 sig_type=std_logic lab=pmode}
+C {lab_pin.sym} -20 -590 0 0 {name=l905 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 20 -560 0 1 {name=l906 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 20 -590 0 1 {name=l907 sig_type=std_logic lab=avss}
+T {half an nbias unit, 1 uA; its mismatch scales every pmode copy alike, and MRB against MIB1 cancels it in the trip} 190 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -480 0 0 {name=MPUM l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l908 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 -480 0 0 {name=l909 sig_type=std_logic lab=pd_hv_b}
+C {lab_pin.sym} 20 -450 0 1 {name=l910 sig_type=std_logic lab=pmode}
+C {lab_pin.sym} 20 -480 0 1 {name=l911 sig_type=std_logic lab=avdd}
+T {holds pmode at avdd in power-down} 190 -490 0 0 0.25 0.25 {}

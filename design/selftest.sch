@@ -10,16 +10,16 @@ C {ipin.sym} -600 -340 0 0 {name=p3 lab=up_hv_b}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=down_hv}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=down_hv_b}
 C {ipin.sym} -600 -250 0 0 {name=p6 lab=nbias}
-C {ipin.sym} -600 -220 0 0 {name=p7 lab=pbias}
+C {ipin.sym} -600 -220 0 0 {name=p7 lab=pmode}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=avdd}
 C {iopin.sym} -600 -160 0 0 {name=p9 lab=avss}
 T {source into vcd while up_hv is high and down_hv low} -60 -390 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MPS l=2u w=15u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=pmode}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=avdd}
-T {two pbias units cut to 15u, about 4.1 uA: 0.2 V on the 50 kohm at vcd, the same shift as MNS gives} 190 -310 0 0 0.25 0.25 {}
+T {two pmode units (the range block's copy of pbias) cut to 15u, about 4.1 uA: 0.2 V on the 50 kohm at vcd, the same shift as MNS gives} 190 -310 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -190 0 0 {name=MPON l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -220 0 1 {name=l5 sig_type=std_logic lab=ps}
 C {lab_pin.sym} -20 -190 0 0 {name=l6 sig_type=std_logic lab=up_hv_b}

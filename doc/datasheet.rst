@@ -158,7 +158,7 @@ The alarms and ready together form a code:
      - 0
      - the self-test at wake failed; the checker's alarm path is broken
 
-**Range alarm.** A third output stage of the FDTA (stage C, an addition to the specified FDTA, which keeps stages A and B for the rectifier unchanged) feeds its own pair of pre-biased class-AB diodes in ``design/range.sch``. Their rectified current, proportional to \|vd\|, is compared with a reference current I_R made by a copy of the FDTA's degenerated V-to-I from a tap of an rppd string off vref. The FDTA's gain and Rdeg cancel in the trip, so Vr is set by resistor ratios and by the matching of the stage-C mirror, its diodes and I_R. The comparator's output reaches the sequencer through a third down-shifter, and the sequencer makes alarm_hi = (hi | range) & ready and alarm_lo = (lo | range) & ready. A share of I_R switched by the output gives the hysteresis.
+**Range alarm.** A third output stage of the FDTA (stage C, an addition to the specified FDTA, which keeps stages A and B for the rectifier unchanged) feeds its own pair of pre-biased class-AB diodes in ``design/range.sch``. Their rectified current, proportional to \|vd\|, is compared with a reference current I_R made by a copy of the FDTA's degenerated V-to-I from a tap of an rppd string off vref. The FDTA's gain and Rdeg cancel in the trip, so Vr is set by resistor ratios and by the matching of the stage-C mirror, its diodes and I_R. The comparator's output reaches the sequencer through a third down-shifter, and the sequencer makes alarm_hi = (hi | range) & ready and alarm_lo = (lo | range) & ready. A share of I_R switched by the output gives the hysteresis. The block's pMOS copies and the self-test's source take their gate from pmode, a diode of half a pbias unit inside the range block fed by half an nbias unit, so that the modes add no gate to pbias, whose settling sets the wake.
 
 **Self-test at wake.** With test high at enable, the sequencer reads hi, lo and range through two-flop synchronisers of its own, ahead of the ready gating. At the end of the settle count it samples them. If any is high, an error is standing, so the test is skipped and ready rises at once, with the alarm or code 11 shown at the ordinary wake. Otherwise ``design/selftest.sch`` switches a current of about 4 µA into vcd (about 50 kΩ there) that moves the common mode seen by the DDA by about −0.4 V and then +0.4 V referred to the pins, for 8 and then 6 clock cycles, and the sequencer checks that lo alone and then hi alone rise. Each push is read in the first cycle of the phase after it, through the synchronisers. After a recovery of 10 cycles ready rises, 49 clock edges after en (about 1.93 µs). The downward push comes first because the window's upper stage releases sooner than the lower one, so the recovery after the upward push is the shorter. With test high and nothing standing, the self-test source is steered to the rails and draws about 8 µA while the macro is active. A failed phase leaves ready low and raises test_fail until en or rst_n falls. With test low the sequence is the signed-off one.
 

@@ -213,3 +213,19 @@ With test high the wake is the settle count (23 cycles from pd_b) plus the test'
 * Down first, then up (from a scratch copy of the RTL): lo rose 48 to 218 ns into the down push from rest, hi 112 to 164 ns into the up push from the lower rail, and hi released 66 to 356 ns after test_up fell. The upper stage releases faster than the lower one, as its delays in the model's block run show.
 
 The sequencer therefore pushes down first and then up, and checks each push in the first cycle of the phase after it, where the synchronised decision still shows the last cycle under the push. That gives each push one cycle more than a check in its own last cycle. The counts are down 8, up 6 and recovery 10 cycles, so ready comes 49 edges after en, about 1.93 µs.
+
+Mode blocks on the bias lines
+-----------------------------
+
+``.ci/run`` on commit 635cfc1 failed three rows that the mode blocks had moved.
+
+* wake_settle: 775.2 ns at slow_cold (at most 766), from 744.3 ns before the modes. The slowest nodes were vc_lo and the FDTA's outputs, which follow the rectifier's pre-bias replica; it charges gn with 1 µA and can start only as pbias settles. The range block's pMOS copies (88 µm² of gate) and the self-test source (30 µm²) had added 42 % to the gate area on pbias. A scratch deck of the settle bench at slow_cold, vd = 0, gave pbias settled at 333 ns with the mode blocks and 292 ns without them, and vc_lo at 773 and 741 ns.
+* bias_startup: 2770.9 ns at tt (at most 1000). The bench watches every device whose gate is nbias or pbias, and the range block's MRB sources into the comparator node, whose current creeps to its final value over microseconds once the node is high. It was the only device over 1000 ns.
+* range_trip_pos_3sigma and the three other 3σ range rows: one of 90 runs gave no value. At tt, sample 20, Newton failed at the fold of the DC curve where the comparator flips in the third sweep, and gmin, source stepping and the transient fallback then failed too.
+
+Fixes:
+
+* The range block makes its own pMOS bias, pmode: a diode of half a pbias unit (4 µm / 2 µm) fed by half an nbias unit (1 µA), pulled to avdd in power-down. The range's copies and the self-test source sit on pmode, so they hang one small nMOS gate on nbias and nothing on pbias. MRB and MIB1 share the gate, so the diode's own error cancels in the trip. The active current rises by 1 µA. Scratch deck: vc_lo at 753 ns; ``signoff sim signoff/checker.toml settle --corner slow_cold`` gave 756.0 ns, and bias_startup 346.0 ns at tt with MRB off the bias lines. Range trip 0.9238 V and hysteresis 32.5 mV at tt, as before.
+* ``bench/range_trip.sp`` sets itl2 to 200 (ngspice's limit of Newton iterations at a point of a DC sweep, 50 by default). The failing run then gave 0.9209 / 0.9248 V and 32.5 / 32.5 mV. A version that found each trip with a 5 mV sweep and then a 0.5 mV one took 49 s at tt against about 44 s, since each DC sweep's first operating point costs more than its points; the single 0.5 mV sweeps stay.
+
+The same run took 82 minutes. Most of it was ``bench/near_trip.sp``, whose slow_cold run reached the 30-minute time-out, the range bench's 93 runs, and the two sine benches. The trip searches of ``bench/loop_gain.inc`` (dda_loop, near_trip and open_loop) swept each of the three macros in turn while the other two were solved at every point. One sweep of the shared vcm now searches all three, with each macro's vcommon at 0 for the coarse sweep and at its own coarse crossing for the fine one, so the searches take a third of the sweeps and operating points.

@@ -289,7 +289,7 @@ The signed-off design was read netlist by netlist and run at its three corners w
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan for the range alarm (code 11) and the self-test at wake was reviewed as the first plan was, by a reviewer who had only the specification and the changed plan and worked concrete cases through it. Its findings, the fix as built and the test that covers each are below. Figures are from ``signoff run`` in ``.ci/run`` on a clean clone of commit CIRUN, as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA, rectifier, range and self-test blocks as schematics.
+The plan's section on the range alarm (code 11) and the self-test at wake went, with the specification and the rest of the plan, to one reviewer who had no part in it and who ran nothing. Its failing cases, the fix as built and the test that covers each are below. Figures are from ``signoff run`` in ``.ci/run`` on a clean clone of commit CIRUN, as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA, rectifier, range and self-test blocks as schematics.
 
 .. list-table::
    :header-rows: 1

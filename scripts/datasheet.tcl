@@ -155,8 +155,8 @@ proc datasheet::range_figure {} {
     foreach sign {pos neg} style {1 2} {
       set up [run_file range_trip $corner range_up_$sign.txt]
       set down [run_file range_trip $corner range_down_$sign.txt]
-      set title [expr {$sign eq "pos" ? "'$corner'" : "notitle"}]
-      lappend plots "'$up' skip 1 using (abs(\$2)):(\$3 + $offset) with lines lc rgb '$colour' dt $style title $title" \
+      set title [expr {$sign eq "pos" ? "title '$corner'" : "notitle"}]
+      lappend plots "'$up' skip 1 using (abs(\$2)):(\$3 + $offset) with lines lc rgb '$colour' dt $style $title" \
           "'$down' skip 1 using (abs(\$2)):(\$3 + $offset) with lines lc rgb '$colour' dt $style notitle"
     }
   }
