@@ -237,3 +237,117 @@ At every crossing the pulse was flagged in all four cases (v1 and v2, both signs
 The step is slowest at the hot corners with wcs passives and with ss at 3.0 V, as the plan expected. That end is kept as the rows step_up_hot_3v0 and step_down_hot_3v0, which run the step bench at 3.0 V and 125 °C at each locked corner, and dda_gbw, which holds the DDA's GBW there. The slowest settling, 712 ns at ss_bcs_cold_3v0, is under the wake_settle row's 766 ns. Nothing missed a row at a crossing, so no case is kept beyond these.
 
 Not run at the crossings: the mismatch samples of static, the sines, the supply currents, near_trip and the model bench.
+
+Modes at the crossings
+----------------------
+
+The benches of the range alarm and the self-test, and ``bench/settle.sp`` again since the range block's pMOS bias moved off pbias, ran once at the nine crossings: ``make crossings CROSSING_BENCHES="settle range_trip range_step wake_test wake_standing selftest_block" DRAWN=`` on commit 3de1470, with the DDA, divider, window, bias and level shifters extracted, the FDTA, the rectifier and the range and self-test blocks as schematics, and no mismatch. Vr and the hysteresis are the same for both signs of vd at every crossing, as the nominal circuit is symmetric. range step is the slower of the two signs; wake with test is the slowest of the nine cases of ``bench/wake_test.sp``; standing is the slowest of the standing hi, lo and range cases of ``bench/wake_standing.sp``; shift is the self-test's upward and downward shift at the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vr (V)
+     - hysteresis (mV)
+     - range step (ns)
+     - wake with test (ns)
+     - standing (ns)
+     - shift up / down (mV)
+     - self-test settle (ns)
+     - leak / power-down (nA)
+     - settling (ns)
+   * - ss_hot_3v0
+     - 0.9224
+     - 28.6
+     - 175.4
+     - 1925.9
+     - 965.9
+     - 450.1 / 464.3
+     - 92.4
+     - 0.275 / 0.159
+     - 655.2
+   * - ff_hot_3v0
+     - 0.9236
+     - 30.5
+     - 202.9
+     - 1925.9
+     - 965.7
+     - 374.4 / 384.2
+     - 75.8
+     - 0.116 / 0.385
+     - 501.8
+   * - ff_cold_3v0
+     - 0.9276
+     - 36.4
+     - 218.2
+     - 1925.9
+     - 965.8
+     - 365.5 / 365.9
+     - 83.1
+     - 0.000609 / 0.000685
+     - 633.9
+   * - sf_3v3
+     - 0.9233
+     - 32.0
+     - 172.5
+     - 1925.9
+     - 965.7
+     - 412.8 / 412.1
+     - 80.8
+     - 0.00119 / 0.00139
+     - 636.4
+   * - fs_3v3
+     - 0.9238
+     - 32.0
+     - 173.4
+     - 1925.9
+     - 965.7
+     - 414.5 / 414.8
+     - 86.8
+     - 0.00225 / 0.000212
+     - 642.9
+   * - fs_cold_3v0
+     - 0.9272
+     - 34.5
+     - 167.8
+     - 1925.9
+     - 965.9
+     - 403.8 / 404.3
+     - 87.8
+     - 0.0132 / 0.0741
+     - 700.0
+   * - sf_hot_3v6
+     - 0.9202
+     - 28.1
+     - 189.2
+     - 1925.9
+     - 965.6
+     - 426.0 / 427.5
+     - 75.7
+     - 0.0322 / 0.294
+     - 576.2
+   * - ss_bcs_cold_3v0
+     - 0.9281
+     - 36.4
+     - 220.2
+     - 1925.9
+     - 965.8
+     - 360.4 / 361.2
+     - 68.5
+     - 0.0306 / 0.0746
+     - 727.6
+   * - ff_wcs_hot_3v6
+     - 0.9199
+     - 26.1
+     - 184.2
+     - 1925.9
+     - 965.7
+     - 472.6 / 473.1
+     - 82.8
+     - 0.0357 / 0.461
+     - 575.1
+
+At every crossing the self-test passed in all nine cases (selftest_pass 0, selftest_run 9), no alarm came from ready on inside the window (wake_test_inside 0) or before ready (wake_test_early 0), a standing error skipped the test and showed at ready in every case (selftest_standing_failures and selftest_standing_skipped 0, selftest_quick 0 with its one test run), and the range step made no alarm pulse before it (range_step_quiet 0). Every figure lies inside its row's limits: Vr 0.9199 to 0.9281 V (0.85 to 1.0), hysteresis 26.1 to 36.4 mV (20 to 50), the shifts 360.4 to 473.1 mV (330 to 500), the self-test's settling at most 92.4 ns (100), and the settling 727.6 ns at worst, at ss_bcs_cold_3v0 (766). The settling is slowest at ss_bcs_cold_3v0, as it was before the modes (712 ns on commit 25981e1). No case is kept beyond the rows.
+
+Not run at the crossings for the modes: the range trip's 30 mismatch samples, the code-11 counts of the sine, step, pulse, wake and function benches, the function bench's range points and the active current with the modes.
+

@@ -225,7 +225,7 @@ Mode blocks on the bias lines
 
 Fixes:
 
-* The range block makes its own pMOS bias, pmode: a diode of half a pbias unit (4 µm / 2 µm) fed by half an nbias unit (1 µA), pulled to avdd in power-down. The range's copies and the self-test source sit on pmode, so they hang one small nMOS gate on nbias and nothing on pbias. MRB and MIB1 share the gate, so the diode's own error cancels in the trip. The active current rises by 1 µA. Scratch deck: vc_lo at 753 ns; ``signoff sim signoff/checker.toml settle --corner slow_cold`` gave 756.0 ns, and bias_startup 346.0 ns at tt with MRB off the bias lines. Range trip 0.9238 V and hysteresis 32.5 mV at tt, as before.
-* ``bench/range_trip.sp`` sets itl2 to 200 (ngspice's limit of Newton iterations at a point of a DC sweep, 50 by default). The failing run then gave 0.9209 / 0.9248 V and 32.5 / 32.5 mV. A version that found each trip with a 5 mV sweep and then a 0.5 mV one took 49 s at tt against about 44 s, since each DC sweep's first operating point costs more than its points; the single 0.5 mV sweeps stay.
+* The range block makes its own pMOS bias, pmode: a diode of half a pbias unit (4 µm / 2 µm) fed by half an nbias unit (1 µA), pulled to avdd in power-down. The range's copies and the self-test source sit on pmode, so they hang one small nMOS gate on nbias and nothing on pbias. MRB and MIB1 share the gate, so the diode's own error cancels in the trip. The active current rises by 1 µA. Scratch deck: vc_lo at 753 ns; ``signoff sim signoff/checker.toml settle --corner slow_cold`` gave 756.0 ns, and bias_startup 346.0 ns at tt with MRB off the bias lines. ``.ci/run`` on commit 1cbdfb3 gave wake_settle 634.0 / 756.0 / 537.1 ns and bias_startup 346.0 / 392.0 / 322.1 ns (tt / slow_cold / fast_hot), and ``make crossings`` 727.6 ns of settling at worst (ss_bcs_cold_3v0). Range trip 0.9238 V and hysteresis 32.5 mV at tt, as before.
+* ``bench/range_trip.sp`` sets itl2 to 200 (ngspice's limit of Newton iterations at a point of a DC sweep, 50 by default). A scratch copy of the failing run with that option gave 0.9209 / 0.9248 V and 32.5 / 32.5 mV. A version that found each trip with a 5 mV sweep and then a 0.5 mV one took 49 s at tt against about 44 s, since each DC sweep's first operating point costs more than its points; the single 0.5 mV sweeps stay.
 
-The same run took 82 minutes. Most of it was ``bench/near_trip.sp``, whose slow_cold run reached the 30-minute time-out, the range bench's 93 runs, and the two sine benches. The trip searches of ``bench/loop_gain.inc`` (dda_loop, near_trip and open_loop) swept each of the three macros in turn while the other two were solved at every point. One sweep of the shared vcm now searches all three, with each macro's vcommon at 0 for the coarse sweep and at its own coarse crossing for the fine one, so the searches take a third of the sweeps and operating points.
+That run took 82 minutes. Most of it was ``bench/near_trip.sp``, whose slow_cold run reached the 30-minute time-out, the range bench's 93 runs, and the two sine benches. The trip searches of ``bench/loop_gain.inc`` (dda_loop, near_trip and open_loop) swept each of the three macros in turn while the other two were solved at every point. One sweep of the shared vcm now searches all three, with each macro's vcommon at 0 for the coarse sweep and at its own coarse crossing for the fine one, so the searches take a third of the sweeps and operating points. The saving is smaller than the count of sweeps suggests, since each analysis's first operating point takes about 900 Newton iterations (14 s at tt) against a few for each later point, and the AC analyses stay as they were: near_trip took 1036 s at tt and 1487 s at slow_cold in trial runs beside other jobs, and 2973 s over its three corners in ``.ci/run`` on commit 1cbdfb3, 1308 s at worst. The checker's configuration therefore doubles signoff's time-outs (patience = 2).

@@ -289,7 +289,7 @@ The signed-off design was read netlist by netlist and run at its three corners w
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan's section on the range alarm (code 11) and the self-test at wake went, with the specification and the rest of the plan, to one reviewer who had no part in it and who ran nothing. Its failing cases, the fix as built and the test that covers each are below. Figures are from ``signoff run`` in ``.ci/run`` on a clean clone of commit CIRUN, as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA, rectifier, range and self-test blocks as schematics.
+The plan's section on the range alarm (code 11) and the self-test at wake went, with the specification and the rest of the plan, to one reviewer who had no part in it and who ran nothing. Its failing cases, the fix as built and the test that covers each are below. Figures are from ``signoff run`` in ``.ci/run`` on a clean clone of commit 1cbdfb3, as tt / slow_cold / fast_hot, with the DDA, divider, window, bias and level shifters extracted and the FDTA, rectifier, range and self-test blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +304,7 @@ The plan's section on the range alarm (code 11) and the self-test at wake went, 
      - The self-test checked "alarm_hi alone" while ready is low, where the gating holds alarm_hi at 0, so a healthy checker never passes. Reporting a failure as code 11 with ready low breaks "alarms low before the first valid decision".
      - blocks the self-test; breaks the wake row
      - The sequencer reads hi, lo and range through two-flop synchronisers of its own, ahead of the gating. A failed phase holds ready low and raises the output test_fail until en or rst_n falls. alarm_x = (x \| range) & ready is unchanged, and its gating is covered by the sequencer's bench.
-     - Own rows selftest_pass B1_PASS and wake_test_early B1_EARLY; logic_bench LOGIC_BENCH and logic_reset LOGIC_RESET. The planted fault shifter_hi_swapped (the upper shifter reads lo_hv) is caught by selftest_quick.
+     - Own rows selftest_pass 0 / 0 / 0 and wake_test_early 0 / 0 / 0; logic_bench 0 failures in 19967 checks and logic_reset 0 unknown outputs in 8064 checks. The planted fault shifter_hi_swapped (the upper shifter reads lo_hv) is caught by selftest_quick.
    * - B2
      - The integrator's view was the core's LEF, with the sequencer hardened apart, so en, clk, rst_n and the alarms were on no macro, six nets crossed between two layouts with no DRC or LVS, and the core had no dvdd or dvss for its shifters.
      - the macro of the Ports table does not exist
@@ -314,14 +314,14 @@ The plan's section on the range alarm (code 11) and the self-test at wake went, 
      - A common-mode error standing at wake (vc = +0.36 V at vd = 0) passes one push of the test but leaves the other inside the window, so the test fails, ready stays low and the real alarm is never shown. Any \|vc\| above V_T − Vth, and any \|vd\| beyond the range trip, does the same.
      - hides real alarms in test mode
      - At the end of the settle count the sequencer samples its synchronised hi, lo and range; if any is high it skips the test and asserts ready at once.
-     - ``bench/wake_standing.sp``: own rows selftest_standing_hi B3_HI, selftest_standing_lo B3_LO and selftest_standing_range B3_RANGE ns (at most 1000), selftest_standing_failures 0 and selftest_standing_skipped 0 at every corner.
+     - ``bench/wake_standing.sp``: own rows selftest_standing_hi 965.6 / 965.7 / 965.8, selftest_standing_lo 965.6 / 965.6 / 965.8 and selftest_standing_range 965.8 / 965.5 / 965.5 ns (at most 1000), selftest_standing_failures 0 and selftest_standing_skipped 0 at every corner.
    * - B4
      - Run after the signed-off 36-cycle count, the test's three transitions bring the wake with test high to about 2.2 to 2.3 µs at slow_cold.
      - breaks the 2 µs wake in test mode
      - The count is 23 cycles since the review of the signed-off design. Up 7, down 9 and recovery 7 cycles after it gave 1.89 µs, but a stage near its lower trip released 435 to 495 ns after the down push at slow_cold, after ready. Starting the test 13 cycles after pd_b, overlapping the count, skipped the test in four of nine cases, since the window's lower stage is high for up to 0.83 µs after en while its load gates settle. The test now pushes down first and then up, because the upper stage releases sooner, and checks each push one cycle into the next phase: down 8, up 6 and recovery 10 cycles (doc/design_notes.rst). The order differs from the plan's, which pushed up first.
-     - Own rows wake_test B4_WAKE ns (at most 2000), wake_test_inside B4_INSIDE, selftest_run B4_RUN (at least 9) and selftest_pass at every corner.
+     - Own rows wake_test 1925.8 / 1925.9 / 1925.9 ns (at most 2000), wake_test_inside 0 / 0 / 0, selftest_run 9 / 9 / 9 (at least 9) and selftest_pass at every corner.
    * - B5
      - The range alarm's inverter option multiplies every threshold error at the pins by 8: the window's own mismatch gives 92 mV of Vr at 3σ, and k's ±10 % another ±133 mV, against the ±75 mV that 0.85 to 1.0 V allows.
      - misses the range trip's limits
      - Only the current comparator: stage C of the FDTA (half-width copies of stage A) into its own class-AB diodes, against I_R/2 from a copy of the FDTA's degenerated V-to-I fed from a tap of an rppd string off vref, so the FDTA's gain and Rdeg cancel in Vr.
-     - Own rows range_trip_pos and range_trip_neg B5_NOM V, their 3σ rows over 30 samples B5_3S V (0.85 to 1.0), hysteresis B5_HYST mV (20 to 50), range_step B5_STEP ns (at most 500). The planted fault range_tap_swapped (vtap after 12 units, Vr near 0.79 V) is caught by range_trip_pos.
+     - Own rows range_trip_pos and range_trip_neg 0.9238 / 0.9264 / 0.9211 V each, their 3σ rows over 30 samples 0.8703 to 0.9732 V (0.85 to 1.0), hysteresis 32.5 / 33.0 / 29.0 mV each and 26.2 to 37.5 mV at 3σ (20 to 50), range_step 172.9 / 151.7 / 212.7 ns (at most 500). The planted fault range_tap_swapped (vtap after 12 units, Vr near 0.79 V) is caught by range_trip_pos.
