@@ -104,7 +104,10 @@ foreach point $points
     alter vcommon8 dc = 0
     dc vcm 1.35 1.95 5m
     set coarse_plot = $curplot
+    * The three taps share one plot, so each tap's results are cleared first: a measure that
+    * fails leaves nothing to alter or print, never the tap before's value.
     foreach tap 2 4 8
+      unlet shift
       let miss_{$tap} = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
       meas dc coarse_{$tap} when miss_{$tap}=0 fall=1
       let shift = coarse_{$tap} - 1.65
@@ -112,6 +115,7 @@ foreach point $points
     end
     dc vcm 1.644 1.656 100u
     foreach tap 2 4 8
+      unlet vc_trip vc_trip_mv
       let miss_{$tap} = v(xdut{$tap}.xwindow.{$stage}) - v(xdut{$tap}.vw) - $offset
       meas dc fine_{$tap} when miss_{$tap}=0 fall=1
       let vc_trip = {$coarse_plot}.coarse_{$tap} + fine_{$tap} - 2*1.65
