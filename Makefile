@@ -55,7 +55,7 @@ pending:
 # in doc/crossings.rst.
 CROSSING_BENCHES := static rise step pulse function dda_loop open_loop bias_startup fdta_step tracking settle wake range_trip range_step wake_test wake_standing selftest_block
 CROSSING_CORNERS := ss_hot_3v0,ff_hot_3v0,ff_cold_3v0,sf_3v3,fs_3v3,fs_cold_3v0,sf_hot_3v6,ss_bcs_cold_3v0,ff_wcs_hot_3v6
-DRAWN := divider:divider_delay window:window_delay bias:bias_settle lshift_dn:lshift_dn_delay lshift_up:lshift_up_delay
+DRAWN := divider:divider_delay window:window_delay bias:bias_settle lshift_dn:lshift_dn_delay lshift_up:lshift_up_delay fdta:fdta_delay rectifier:rectifier_delay range:range_delay selftest:selftest_block checker_core:static
 
 crossings: build
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
@@ -80,6 +80,19 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/geometry.tcl $(NETLISTS)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/$*.log 2>&1 || (tail -20 $(@D)/$*.log; exit 1)
 	@test -s $@ || (tail -20 $(@D)/$*.log; exit 1)
+
+# The core is drawn from the blocks' own GDS. Its LVS reads design/checker_core.spice
+# without the estimated wire loads, which only the block benches use.
+CORE_BLOCKS := $(filter-out checker_core,$(LAYOUTS))
+
+$(BUILD)/layout/checker_core.gds: $(CORE_BLOCKS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/core/checker_core.spice: design/checker_core.spice
+	@mkdir -p $(@D)
+	sed -e '/^\* WIRE LOADS/,/^\.ends/{/^\.ends/!d}' $< >$@
+	@! grep -q cparasitic $@
+
+layout: $(BUILD)/core/checker_core.spice
 
 # xschem comments out the .subckt and .ends lines of a netlist's top cell.
 $(BUILD)/blocks/%.spice: $(BUILD)/xschem/%.spice

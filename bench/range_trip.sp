@@ -8,6 +8,8 @@
 * vd > 0 and then with vd < 0, each side of the pair carrying half. Each sweep starts from the
 * operating point at its first value and follows the comparator's branch, so the trips are
 * static and have no ramp lag. vc = 0, inside the window.
+* The trip lands between two points of a sweep, so 1 mV steps read Vr to 1 mV and the
+* hysteresis to 2 mV.
 vcm cm 0 1.65
 vcommon c cm 0
 vdiff d 0 0
@@ -31,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 
 * VD > 0
-dc vdiff 0.72 1.05 0.0005
+dc vdiff 0.80 1.06 0.001
 let half = v(dvdd)[0]/2
 set logic_half = $&half
 let vd = v(v1) - v(v2)
@@ -40,7 +42,7 @@ meas dc rise_pos find vd when v(range)=$logic_half rise=1
 let vr_pos_v = rise_pos
 print vr_pos_v
 set rise_pos_text = "$&rise_pos"
-dc vdiff 1.05 0.72 -0.0005
+dc vdiff 1.06 0.80 -0.001
 let vd = v(v1) - v(v2)
 wrdata range_down_pos.txt vd v(range)
 meas dc fall_pos find vd when v(range)=$logic_half fall=1
@@ -48,14 +50,14 @@ let hyst_pos_mv = ($rise_pos_text - fall_pos)*1e3
 print hyst_pos_mv
 
 * VD < 0
-dc vdiff -0.72 -1.05 -0.0005
+dc vdiff -0.80 -1.06 -0.001
 let vd = v(v1) - v(v2)
 wrdata range_up_neg.txt vd v(range)
 meas dc rise_neg find vd when v(range)=$logic_half rise=1
 let vr_neg_v = -rise_neg
 print vr_neg_v
 set rise_neg_text = "$&rise_neg"
-dc vdiff -1.05 -0.72 0.0005
+dc vdiff -1.06 -0.80 0.001
 let vd = v(v1) - v(v2)
 wrdata range_down_neg.txt vd v(range)
 meas dc fall_neg find vd when v(range)=$logic_half fall=1

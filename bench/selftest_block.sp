@@ -6,6 +6,7 @@
 .include ../build/blocks/lshift_up.spice
 .include ../build/blocks/lshift_dn.spice
 .include ../build/blocks/bias.spice
+.include ../build/blocks/range.spice
 .include supplies.inc
 
 * INPUTS

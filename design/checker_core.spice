@@ -25,9 +25,9 @@ xshift_down test_down down_hv_b down_hv avdd avss dvdd dvss lshift_up
 xbias ibias nbias pbias pd_hv pd_hv_b avdd avss bias
 
 * WIRE LOADS
-* Estimated for a floorplan of about 300 um x 250 um with the DDA and window side by side.
-* They stand for the wires between blocks, which no layout draws yet; each drawn block's
-* extraction holds its own wires.
+* Estimates of the wires between blocks, for the block benches that run the core from
+* schematics around one drawn block. The checker's benches simulate the drawn core, whose
+* extraction holds its real wires, and its LVS reads this netlist without these lines.
 xw_vcd vcd avss cparasitic c=20f
 xw_v1d v1d avss cparasitic c=30f
 xw_v2d v2d avss cparasitic c=30f
