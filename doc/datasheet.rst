@@ -822,7 +822,23 @@ In the same run the planted faults were caught: a sequencer whose ready comes on
 Layout
 ------
 
-Six of the ten analog blocks are drawn in Magic, each from its own script in ``layout/`` with the kit's device generators, and each has a configuration of its own that checks DRC and LVS and holds one row of the block alone after extraction. Their areas are in the last table above. Matched devices are drawn as equal units with dummies at the ends of each array: the DDA's input pairs and mirror in common centroid, the window's loads, inverter pMOS and inverter nMOS in three arrays with both first stages placed symmetrically about the replica's units, and the divider's four groups interleaved in one row about its centre. The FDTA, the rectifier and the range and self-test blocks are not drawn yet, and the wires between blocks are estimated loads in ``design/checker_core.spice``.
+Every analog block is drawn in Magic, each from its own script in ``layout/`` with the kit's device generators, and each has a configuration of its own that checks DRC and LVS and holds one row of the block alone after extraction. Matched devices are drawn as equal units with dummies at the ends of each array: the DDA's input pairs and mirror in common centroid, the window's loads, inverter pMOS and inverter nMOS in three arrays with both first stages placed symmetrically about the replica's units, the divider's four groups interleaved in one row about its centre, the FDTA's followers, feedback pMOS, current sources and output copies in common centroid with the two Rdeg halves mirrored about the tail tap, the rectifier's two Rv strings interleaved about the I0 string, and the range block's comparator mirrors and I_R core in common centroid beside its long rppd strings.
+
+``layout/checker_core.tcl`` places the ten blocks (sixteen instances) from their own GDS, with the divider by the input pins, the DDA, the window and the shifters toward the logic pins, the self-test source, the FDTA, the rectifier and the range block in the row below, and the bias at the bottom edge. The wires between blocks are drawn by hand on Metal5 and TopMetal1, inside avdd and avss rings on TopMetal1 and TopMetal2, and every pin is on the core's edge. Its DRC is clean and its LVS matches ``design/checker_core.spice`` without the estimated wire loads. The checker's benches do not simulate this extraction yet (doc/design_notes.rst, "Floating resistor bodies in the core's extraction"), so the FDTA, the rectifier, the range and self-test blocks and the wires between blocks still run from their schematics and estimated loads there.
+
+The blocks drawn last and the core, from ``signoff run -j 2`` on each configuration at commit 977c4ca (tt / slow_cold / fast_hot):
+
+============  ==========  ===========================================  ========================  ===========
+Cell          Area (µm²)  Row                                          Figure                    Limit
+============  ==========  ===========================================  ========================  ===========
+fdta          21939       fdta_delay, vd step to the output currents   21.3 / 18.5 / 26.9 ns     ≤ 30 ns
+rectifier     29091       rectifier_delay, vd step to vc_hi and vc_lo  36.5 / 33.4 / 43.2 ns     ≤ 50 ns
+range         43335       range_delay, \|vd\| step to range_hv         237.3 / 207.1 / 296.0 ns  ≤ 400 ns
+selftest      1653        selftest_settle, vcd at each switching       78.6 / 74.9 / 64.5 ns     ≤ 100 ns
+checker_core  328675      core_static_hi, nominal                      48.9 / 48.5 / 50.3 mV     30 to 70 mV
+============  ==========  ===========================================  ========================  ===========
+
+The core is 750 µm × 440 µm and its extraction holds 8851 fF of wiring. Its planted layout fault, the window's pd_hv and pd_hv_b wires swapped, was caught by LVS in the same run.
 
 Sequencer
 ---------
@@ -842,7 +858,7 @@ The specification names a buffer after the DDA's Miller stage. The DDA has none.
 Figures
 -------
 
-The figures are drawn by ``make datasheet`` (``scripts/datasheet.tcl``), which runs the benches below at the three corners with no mismatch through ``signoff sim``, takes the model's boundary from ``make model-plane``, and plots both with gnuplot. The PNGs committed here come from ``make datasheet`` on commit 25981e1, with the drawn blocks extracted, and the layout pictures from ``make datasheet``'s layout rule (``layout/picture.py``) on the same commit. In that run the transistor points of the boundary, nine values of vd from −0.8 to 0.8 V at each corner, lie within 0.66 mV of the model's curves (taken linearly between the model's points, 20 mV apart) and within 10.0 mV of the specified law, compared from that run's files. The range trip and self-test figures came later: the procedures range_figure and selftest_figure of ``scripts/datasheet.tcl`` drew them from the nominal range_trip and wake_test runs of ``signoff run`` in ``.ci/run`` on a clean clone of commit 1cbdfb3, the run that made the results tables.
+The figures are drawn by ``make datasheet`` (``scripts/datasheet.tcl``), which runs the benches below at the three corners with no mismatch through ``signoff sim``, takes the model's boundary from ``make model-plane``, and plots both with gnuplot. The PNGs committed here come from ``make datasheet`` on commit 25981e1, with the drawn blocks extracted, and the layout pictures from ``make datasheet``'s layout rule (``layout/picture.py``) on the same commit, except those of the FDTA, the rectifier, the range and self-test blocks and the core, which the same rule drew from the layouts of commit 977c4ca. In that run the transistor points of the boundary, nine values of vd from −0.8 to 0.8 V at each corner, lie within 0.66 mV of the model's curves (taken linearly between the model's points, 20 mV apart) and within 10.0 mV of the specified law, compared from that run's files. The range trip and self-test figures came later: the procedures range_figure and selftest_figure of ``scripts/datasheet.tcl`` drew them from the nominal range_trip and wake_test runs of ``signoff run`` in ``.ci/run`` on a clean clone of commit 1cbdfb3, the run that made the results tables.
 
 .. figure:: figures/trip_plane.png
 
@@ -895,3 +911,23 @@ The figures are drawn by ``make datasheet`` (``scripts/datasheet.tcl``), which r
 .. figure:: figures/lshift_up_layout.png
 
    The up level shifter (``layout/lshift_up.tcl``).
+
+.. figure:: figures/fdta_layout.png
+
+   The FDTA (``layout/fdta.tcl``).
+
+.. figure:: figures/rectifier_layout.png
+
+   The rectifier (``layout/rectifier.tcl``).
+
+.. figure:: figures/range_layout.png
+
+   The range block (``layout/range.tcl``).
+
+.. figure:: figures/selftest_layout.png
+
+   The self-test source (``layout/selftest.tcl``).
+
+.. figure:: figures/checker_core_layout.png
+
+   The core placed whole (``layout/checker_core.tcl``): divider, DDA, window and shifters above, self-test source, FDTA, rectifier and range block below, bias at the bottom left.

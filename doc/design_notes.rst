@@ -226,6 +226,25 @@ Mode blocks on the bias lines
 Fixes:
 
 * The range block makes its own pMOS bias, pmode: a diode of half a pbias unit (4 µm / 2 µm) fed by half an nbias unit (1 µA), pulled to avdd in power-down. The range's copies and the self-test source sit on pmode, so they hang one small nMOS gate on nbias and nothing on pbias. MRB and MIB1 share the gate, so the diode's own error cancels in the trip. The active current rises by 1 µA. Scratch deck: vc_lo at 753 ns; ``signoff sim signoff/checker.toml settle --corner slow_cold`` gave 756.0 ns, and bias_startup 346.0 ns at tt with MRB off the bias lines. ``.ci/run`` on commit 1cbdfb3 gave wake_settle 634.0 / 756.0 / 537.1 ns and bias_startup 346.0 / 392.0 / 322.1 ns (tt / slow_cold / fast_hot), and ``make crossings`` 727.6 ns of settling at worst (ss_bcs_cold_3v0). Range trip 0.9238 V and hysteresis 32.5 mV at tt, as before.
-* ``bench/range_trip.sp`` sets itl2 to 200 (ngspice's limit of Newton iterations at a point of a DC sweep, 50 by default). A scratch copy of the failing run with that option gave 0.9209 / 0.9248 V and 32.5 / 32.5 mV. A version that found each trip with a 5 mV sweep and then a 0.5 mV one took 49 s at tt against about 44 s, since each DC sweep's first operating point costs more than its points; the single 0.5 mV sweeps stay.
+* ``bench/range_trip.sp`` sets itl2 to 200 (ngspice's limit of Newton iterations at a point of a DC sweep, 50 by default). A scratch copy of the failing run with that option gave 0.9209 / 0.9248 V and 32.5 / 32.5 mV. A version that found each trip with a 5 mV sweep and then a 0.5 mV one took 49 s at tt against about 44 s, since each DC sweep's first operating point costs more than its points; the single sweeps stay. They were later narrowed to 0.80 to 1.06 V in 1 mV steps, from 0.72 to 1.05 V in 0.5 mV steps, to take CI time back for the drawn blocks' own configurations. The trip lands between two points, so Vr is read to 1 mV and the hysteresis to 2 mV, against 20 mV and 6 mV of margin over 3σ in CI on commit 1cbdfb3.
 
 That run took 82 minutes. Most of it was ``bench/near_trip.sp``, whose slow_cold run reached the 30-minute time-out, the range bench's 93 runs, and the two sine benches. The trip searches of ``bench/loop_gain.inc`` (dda_loop, near_trip and open_loop) swept each of the three macros in turn while the other two were solved at every point. One sweep of the shared vcm now searches all three, with each macro's vcommon at 0 for the coarse sweep and at its own coarse crossing for the fine one, so the searches take a third of the sweeps and operating points. The saving is smaller than the count of sweeps suggests, since each analysis's first operating point takes about 900 Newton iterations (14 s at tt) against a few for each later point, and the AC analyses stay as they were: near_trip took 1036 s at tt and 1487 s at slow_cold in trial runs beside other jobs, and 2973 s over its three corners in ``.ci/run`` on commit 1cbdfb3, 1308 s at worst. The checker's configuration therefore doubles signoff's time-outs (patience = 2).
+
+Drawing the FDTA, rectifier and mode blocks
+-------------------------------------------
+
+* FDTA. The first floorplan gave fdta_delay 26.5 ns at tt and 33.4 ns at fast_hot, against 19.3 and 24.8 ns for the schematic. Nets that move in opposite directions ran on neighbouring tracks (x1 to x2 42 fF, da1 to da2 39 fF, ia_p to ia_n 23 fF, s1 to s2 20 fF), and the output lines were long. Nets that move together now share neighbouring tracks with a quiet net or an empty track between groups, and the output copies sit beside their nMOS in one pMOS row with the loads: 21.3 / 18.5 / 26.9 ns.
+* Range block. The comparator node cmp carried 137 fF of wire beside dc and alarm, which swing the other way, and the drawn trip delay was 364 ns at tt against 168 ns for the schematic. The comparator and inverter devices now sit next to the bus and cmp runs beside quiet tracks, which leaves it about 53 fF and range_delay 237 ns.
+* Rectifier. The first LVS found ia_p shorted to ia_n. The row procedure took the device model from the ring type, so MPR, MPA and MPB in their p-ringed row came out as nMOS. Each row now names its model.
+* DRC on the first draws: V2.c1 where a Metal2 jog ended flush with its Via2 (the jogs now run 0.15 to 0.2 µm past it), M2.b where via pads on a ring were 0.6 µm apart (now 0.7 µm), and LU.a and LU.b in the middle of the FDTA's large rings (tap strips now cross the rings under the channels).
+
+Placing the core
+----------------
+
+``layout/checker_core.tcl`` reads each block's GDS read-only and draws the wires between blocks by hand: Metal5 across, TopMetal1 up and down, and the rails on TopMetal2 to the avdd and avss rings. Each wire is checked against every other net's shapes as it is drawn, so a clash stops the script. The first LVS left every TopMetal2 rail apart from the rings. Magic makes a TopVia2 cut only where via6 is painted with its 0.5 µm enclosures, 1.9 µm or more, and the 0.9 µm squares gave no cut. The script now paints 2 µm squares. The core then matched ``design/checker_core.spice`` without its estimated wire loads, with no DRC error.
+
+Floating resistor bodies in the core's extraction
+-------------------------------------------------
+
+Magic gives each rppd unit's body capacitance a node of its own, which no device terminal reaches, and signoff holds each such node to ground with 1e15 Ω. The core has 274 of them (43 in the blocks drawn before). Run by hand at tt, sample 1, the static deck on the core's flat extraction took 153 s, against 9.7 s for the same deck on the checker's netlist at commit ad919fe. Without those nodes and their capacitors it took 21 s, and with ``.option rshunt=1e12`` 34 s, with the thresholds unchanged and within 0.3 µV. With rshunt=1e9 the thresholds moved by 4.6 mV. The checker's benches therefore still simulate the FDTA, the rectifier, the range and self-test blocks and the wires between blocks from their schematics and estimated loads, since at this speed they would not finish within CI's limit. Removing the nodes in the project's own netlist (signoff's ``extracted``) or giving every node a 1 TΩ shunt, which raises only the current rows, by about 1 pA for each volt on each node, are the two ways on, and neither is taken yet.
+

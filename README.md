@@ -20,7 +20,7 @@ The divider hands the DDA vcd = vref + vc/2 and the FDTA v1d − v2d = 0.4·(v1 
 
 Two modes lie beyond the specification and change no decision inside its range. When |v1 − v2| passes the range trip Vr (about 0.92 V), both alarms rise together (code 11), from a third output stage of the FDTA compared in current with a reference made like I0 (`design/range.sch`). With `test` high at enable, the sequencer checks the alarm path before ready by switching a current into vcd (`design/selftest.sch`) that pushes the common mode seen by the DDA down and then up by about 0.4 V at the pins, and raises `test_fail` if lo alone and then hi alone do not follow. doc/datasheet.rst gives the output codes and the sequence.
 
-The DDA has no output buffer, which the specification names after its Miller stage. At 3.0 V an nMOS follower tops out near 1.5 V and a pMOS follower bottoms out near 1.15 V, while vo must cover vrep ± 0.8 V (about 0.4 V to 2.15 V at slow_cold), so the common-source Miller stage drives the string itself. The DDA with its string, the divider, the window, the bias and both level shifters are drawn in Magic, one script a block in `layout/`, and every checker bench simulates their extraction. The FDTA, the rectifier and the two mode blocks are still schematics.
+The DDA has no output buffer, which the specification names after its Miller stage. At 3.0 V an nMOS follower tops out near 1.5 V and a pMOS follower bottoms out near 1.15 V, while vo must cover vrep ± 0.8 V (about 0.4 V to 2.15 V at slow_cold), so the common-source Miller stage drives the string itself. Every analog block is drawn in Magic, one script a block in `layout/`, and `layout/checker_core.tcl` places them as one core with the wires between them drawn by hand (`signoff/checker_core.toml` checks its DRC, its LVS against `design/checker_core.spice` and one row on the extracted core). The checker's benches simulate the extraction of the DDA with its string, the divider, the window, the bias and both level shifters. The FDTA, the rectifier and the two mode blocks, and the wires between blocks, are still simulated from their schematics and estimated loads there, because the core's extraction gives each resistor body a floating node that slows the DC sweeps about tenfold (doc/design_notes.rst, "Floating resistor bodies in the core's extraction"); `signoff/pending` lists this. When a configuration lists the drawn core with its layout, signoff replaces the whole `checker_core` subcircuit by the core's flat extraction, which holds every drawn block and the wires between them, so the blocks' own layout entries play no part inside it. `signoff/checker_core.toml` simulates the core that way.
 
 ## Ports
 
@@ -151,7 +151,7 @@ The datasheet, doc/datasheet.rst, gives the same tables with the macro's pins, o
 
 ## Sign-off
 
-The project needs the command `signoff`, the tested sign-off tool installed on the build machine (`signoff help`). It runs every bench of `signoff/checker.toml` over the corners and mismatch and holds each figure to the locked limits in `signoff/checker.limits.toml`. For each drawn block (`signoff/dda.toml`, `divider.toml`, `window.toml`, `bias.toml`, `lshift_dn.toml`, `lshift_up.toml`) it also checks DRC in the kit's KLayout deck and LVS by Magic and netgen, and simulates the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs the command `signoff`, the tested sign-off tool installed on the build machine (`signoff help`). It runs every bench of `signoff/checker.toml` over the corners and mismatch and holds each figure to the locked limits in `signoff/checker.limits.toml`. For each drawn block (`signoff/dda.toml`, `divider.toml`, `fdta.toml`, `rectifier.toml`, `window.toml`, `range.toml`, `selftest.toml`, `bias.toml`, `lshift_dn.toml`, `lshift_up.toml`) and for the core placed whole (`checker_core.toml`) it also checks DRC in the kit's KLayout deck and LVS by Magic and netgen, and simulates the extraction. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -185,7 +185,7 @@ Targets outside the test command:
 | Folder | What is in it |
 |---|---|
 | design/ | xschem leaf schematics, one block a file, `range.sch` and `selftest.sch` for the two modes; `checker_core.spice` joins them, `checker.spice` adds the sequencer through d_cosim |
-| layout/ | one Magic script a drawn block (`dda.tcl`, `divider.tcl`, `window.tcl`, `bias.tcl`, `lshift_dn.tcl`, `lshift_up.tcl`), `geometry.tcl`, the drawing procedures they share, and `picture.py`, which makes each layout's PNG for the datasheet |
+| layout/ | one Magic script a drawn block (`dda.tcl`, `divider.tcl`, `fdta.tcl`, `rectifier.tcl`, `window.tcl`, `range.tcl`, `selftest.tcl`, `bias.tcl`, `lshift_dn.tcl`, `lshift_up.tcl`), `checker_core.tcl`, which places the blocks' GDS and draws the wires between them, `geometry.tcl`, the drawing procedures they share, and `picture.py`, which makes each layout's PNG for the datasheet |
 | rtl/ | `sequencer.sv` |
 | model/ | `checker_model.sv`, the real-number model of the whole checker, its Icarus benches and tests |
 | flow/ | the OpenROAD flow's configuration, constraints and timing report for the sequencer |
