@@ -110,7 +110,7 @@ The corners of the tables are tt (typical devices and passives, avdd 3.3 V, dvdd
 Operation
 ---------
 
-While en is low the bias is off, every gate sits at its off rail and the avdd rail draws leakage alone. The sequencer takes the rising edge of en through two flops and releases pd_b. The bias settles within about 0.25 µs and the DDA, FDTA and rectifier within about 0.75 µs, and ready rises 23 clock cycles (0.92 µs) after pd_b, so the first valid decision comes about 0.97 µs after en. Before ready the alarms are held low, and after it the window's decisions pass straight through, so the step delay has no clock latency. en low or rst_n low clears the sequencer at once and returns the macro to power-down. rst_n must be asserted at power-up, since en may then already be high.
+While dvdd is up and en is low, the bias is off, every gate sits at its off rail and the avdd rail draws leakage alone. Power-down needs dvdd. With avdd up and dvdd off, the power-down level shifter is undriven and the analog core can run at its active current. The sequencer takes the rising edge of en through two flops and releases pd_b. The bias settles within about 0.25 µs and the DDA, FDTA and rectifier within about 0.75 µs, and ready rises 23 clock cycles (0.92 µs) after pd_b, so the first valid decision comes about 0.97 µs after en. Before ready the alarms are held low, and after it the window's decisions pass straight through, so the step delay has no clock latency. en low or rst_n low clears the sequencer at once and returns the macro to power-down. rst_n must be asserted at power-up, since en may then already be high.
 
 Modes
 -----
