@@ -266,10 +266,10 @@ The signed-off design was read netlist by netlist and run at its three corners w
      - ``bench/settle.sp`` takes each block's settling after pd release at vd = 0, 0.4 and 0.8 V. The slowest is the FDTA's outputs and vc_lo, about 0.7 µs when cold, so the count is 23 cycles (0.92 µs), 1.2 times that or more. The wake bench adds enables with vc at +0.8·Vth and −0.8·Vth at vd = 0 and 0.4 V. ready_early was moved to 22 cycles.
      - wake 965.6 / 965.8 / 965.7 ns; own rows wake_settle 624.3 / 744.3 / 533.6 ns (at most 766) and wake_inside_edges 0 / 0 / 0; wake_quiet, wake_inside and function 0 at every corner. Crossings: wake 965.9 ns and settling 712 ns at worst, every alarm count 0. ready_early caught by logic_bench (188 failures).
    * - R3
-     - With dvdd off the power-down level shifter is undriven and the core can run active, while the datasheet promised power-down on en low alone.
-     - misled the datasheet's reader
+     - A whole-macro transient outside the project's benches, dvdd off: the power-down shifter was undriven and the core ran active; the datasheet promised power-down on en low.
+     - misled the reader
      - Datasheet, Operation: power-down needs dvdd.
-     - No bench runs with dvdd off.
+     - No bench runs dvdd off.
    * - D1
      - The window's units set the static threshold's mismatch and both decision delays, and were a schematic.
      - drawing
